@@ -2,8 +2,14 @@
 
 namespace eval kp {
     variable here [file dirname [file normalize [info script]]]
+    # shapes of each drawn cell: {layer l b r t tag}, in nm
+    variable shapes [dict create]
+    variable placements [dict create]
+    variable cell ""
+    variable tag plain
 }
 source [file join $kp::here rules.tcl]
+source [file join $kp::here symmetry.tcl]
 
 # Look up one rule
 proc kp::rule {name} {
@@ -50,7 +56,11 @@ proc kp::checked {layer x1 y1 x2 y2} {
 
 # Paint one rectangle, corners in um
 proc kp::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    variable cell
+    variable tag
     lassign [checked $layer $x1 $y1 $x2 $y2] l b r t
+    dict lappend shapes $cell [list $layer $l $b $r $t $tag]
     box values [format %.3fum [expr {$l / 1000.0}]] [format %.3fum [expr {$b / 1000.0}]] \
         [format %.3fum [expr {$r / 1000.0}]] [format %.3fum [expr {$t / 1000.0}]]
     paint $layer
@@ -82,11 +92,36 @@ proc kp::pin {name layer x y} {
 }
 
 # Start a new cell with nothing in it
-proc kp::begin {cell} {
-    load $cell -silent
+proc kp::begin {name} {
+    variable shapes
+    variable placements
+    variable cell $name
+    dict set shapes $name {}
+    dict set placements $name {}
+    load $name -silent
     select top cell
     erase *
     property FIXED_BBOX {}
+}
+
+# Draw the shapes of a script as part of the Q and QB crossover
+proc kp::crossover {script} {
+    variable tag crossover
+    set code [catch {uplevel 1 $script} result options]
+    set tag plain
+    return -options $options $result
+}
+
+# Place a drawn subcell with its origin at the parent's origin
+proc kp::place {child} {
+    variable placements
+    variable cell
+    if {![dict exists $placements $child]} {
+        error "cell $child has not been drawn"
+    }
+    dict lappend placements $cell $child
+    box values 0 0 0 0
+    getcell $child child 0 0 parent 0 0
 }
 
 # Set the abutment outline of the cell, in um

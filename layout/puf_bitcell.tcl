@@ -51,8 +51,7 @@ proc kp::draw_puf_bitcell {} {
     set bc [expr {($b1 + $b2) / 2.0}]
 
     kp::begin puf_bitcell
-    box values 0 0 0 0
-    getcell puf_pair child 0 0 parent 0 0
+    kp::place puf_pair
 
     # VSS rail and substrate tie across the full width
     kp::rect psd -$edge [lindex $tap 0] $edge [lindex $tap 1]

@@ -72,19 +72,20 @@ proc kp::draw_puf_pair {} {
     set pad_low [expr {$contact_y - 0.145}]
     set pad_high [expr {$contact_y + 0.145}]
     kp::sym m1 [expr {$node_x - 0.105}] $pad_low $r2 $pad_high
-    kp::rect m1 -$r2 $pad_low -$r1 [expr {$low_y + $half_cut}]
-    kp::rect m1 $r1 $pad_low $r2 [expr {$high_y + $half_cut}]
+    kp::sym m1 $r1 $pad_low $r2 [expr {$high_y + $half_cut}]
 
     # cross-coupling heads, C2-symmetric about the axis
     # Heads sit inside their gates so that the PMOS reset gates above clear them.
     set head_l [expr {$head_x - $half_cut - [kp::rule Cnt.d]}]
     set head_r [expr {$head_x + $half_cut + [kp::rule Cnt.d]}]
-    kp::rect poly $head_l [expr {$low_y - 0.15}] $head_r [expr {$low_y + 0.15}]
-    kp::cut pc $head_x $low_y
-    kp::rect poly -$head_r [expr {$high_y - 0.15}] -$head_l [expr {$high_y + 0.15}]
-    kp::cut pc -$head_x $high_y
-    kp::rect m1 -$r2 [expr {$low_y - $half_cut}] [expr {$head_x + $half_cut + $m1_over}] [expr {$low_y + $half_cut}]
-    kp::rect m1 [expr {-$head_x - $half_cut - $m1_over}] [expr {$high_y - $half_cut}] $r2 [expr {$high_y + $half_cut}]
+    kp::crossover {
+        kp::rect poly $head_l [expr {$low_y - 0.15}] $head_r [expr {$low_y + 0.15}]
+        kp::cut pc $head_x $low_y
+        kp::rect poly -$head_r [expr {$high_y - 0.15}] -$head_l [expr {$high_y + 0.15}]
+        kp::cut pc -$head_x $high_y
+        kp::rect m1 -$r2 [expr {$low_y - $half_cut}] [expr {$head_x + $half_cut + $m1_over}] [expr {$low_y + $half_cut}]
+        kp::rect m1 [expr {-$head_x - $half_cut - $m1_over}] [expr {$high_y - $half_cut}] $r2 [expr {$high_y + $half_cut}]
+    }
 
     # ports
     set rail_x [expr {($r1 + $r2) / 2.0}]
