@@ -53,8 +53,7 @@ proc kp::draw_puf_bitcell {} {
     kp::begin puf_bitcell
     kp::place puf_pair
 
-    # VSS rail and substrate tie across the full width
-    kp::rect psd -$edge [lindex $tap 0] $edge [lindex $tap 1]
+    # VSS rail across the full width over the pair's substrate tie
     kp::rect m1 -$edge [lindex $tap 0] $edge [lindex $tap 1]
 
     # access and reset strip
