@@ -1,0 +1,2 @@
+# Failing check
+raise SystemExit("mismatch")

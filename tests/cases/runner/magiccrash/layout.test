@@ -1,0 +1,8 @@
+# run: magic
+package require tcltest
+namespace import ::tcltest::*
+
+test magiccrash-1 {runs inside Magic} {expr {[info commands ::magic::box] ne ""}} 1
+error "broken fixture"
+
+cleanupTests

@@ -1,0 +1,2 @@
+# Passing check
+print("ok")
