@@ -1,0 +1,3 @@
+* no capacitor
+.subckt cell Q QB
+.ends

@@ -1,0 +1,4 @@
+* no QB wiring
+.subckt cell Q QB VSS
+Cw0 Q VSS 1e-15
+.ends
