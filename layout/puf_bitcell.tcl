@@ -13,17 +13,17 @@ namespace eval kp::bitcell {
     variable word_y    -1.26
     variable bitline    {0.965 1.165}
     # PMOS strip above the pair
-    # PMOS strip raised 0.2 um over its rule minimum, which balances the
-    # extracted wiring capacitance of Q and QB across the crossover
-    variable pdiff      {2.36 2.66}
+    # PMOS strip raised 0.45 um over its rule minimum, which cancels the
+    # systematic decision bias of the extracted cell (see the design notes)
+    variable pdiff      {2.61 2.91}
     variable pdiff_x    0.97
-    variable pmos_y     2.51
+    variable pmos_y     2.76
     variable pgate      {0.50 0.63}
     variable pnode_x    0.82
     variable phead_x    0.65
-    variable phead_y    2.90
+    variable phead_y    3.15
     variable well_low   1.70
-    variable ntap       {3.19 3.49}
+    variable ntap       {3.44 3.74}
     variable ntap_x     1.06
 }
 
