@@ -1,0 +1,55 @@
+# Decision bias bench against planted loads
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root bench bias.tcl]
+set scratch [makeDirectory bias_sim_scratch]
+set ::env(PDK) ihp-sg13g2
+
+# Wrap the schematic cell with an extra load on one node
+proc planted {name node farad} {
+    set channel [open [file join $::root schematic puf_pair.spice]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $::root schematic puf_bitcell.spice]]
+    append text [string map {".subckt puf_bitcell " ".subckt puf_bitcell_core " ".ends puf_bitcell" ".ends puf_bitcell_core"} [read $channel]]
+    close $channel
+    append text "\n.subckt puf_bitcell Q QB R WL BL BLB VDD VSS
+Xcore Q QB R WL BL BLB VDD VSS puf_bitcell_core
+Cplant $node VSS $farad
+.ends puf_bitcell\n"
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+puts "bias_sim.test: bisecting the schematic cell, plain and with 20 and 40 aF on QB"
+set plain [bias::flip_current [planted plain QB 0] tt]
+set light [bias::flip_current [planted light QB 20e-18] tt]
+set heavy [bias::flip_current [planted heavy QB 40e-18] tt]
+puts [format "bias_sim.test: flip currents %.3f, %.3f and %.3f nA" \
+    [expr {$plain * 1e9}] [expr {$light * 1e9}] [expr {$heavy * 1e9}]]
+
+# A schematic cell is symmetric, so its bias must vanish
+test schematic-zero {the symmetric schematic has a flip current under 0.5 nA} {
+    expr {abs($plain) < 0.5e-9}
+} 1
+
+# Extra load on QB slows QB, so Q wins unless current is drawn out of Q
+test planted-sense {a load on QB needs current out of Q to balance} {
+    expr {$light < -0.5e-9}
+} 1
+
+# Twice the load must give about twice the shift
+test planted-linear {40 aF shifts the flip current 1.6 to 2.4 times as far as 20 aF} {
+    set ratio [expr {($heavy - $plain) / ($light - $plain)}]
+    expr {$ratio > 1.6 && $ratio < 2.4}
+} 1
+
+removeDirectory bias_sim_scratch
+cleanupTests
