@@ -27,7 +27,7 @@ The R-gated PMOS sits next to the storage node, so that during reset it isolates
 
 Both leaves are drawn by Tcl procedures (layout/puf_pair.tcl and layout/puf_bitcell.tcl) through the small drawing library in layout/draw.tcl. Every rule value comes from layout/rules.tcl. The library refuses a coordinate off the 5 nm grid, a rectangle under its layer's minimum width, an unknown layer and a rule that the rules file lacks, and it records every shape it paints. `make` writes build/gds/puf_pair.gds and build/gds/puf_bitcell.gds.
 
-The bit cell is 2.60 um wide and 5.23 um tall. From the bottom it holds the WL line, the reset gate bridge with its contact to the R line, the access and reset strip (BL, WL gate, Q, R gate, VSS, and the mirror image), puf_pair with the substrate tie under its VSS bar, the cross-coupling, the PMOS strip, the R contacts of the PMOS gates with a Metal2 tee, and the VDD rail over the well tie. The gate lines of puf_pair run straight up through the PMOS strip, so one poly line is the gate of both the pull-down and the pull-up of each side. Q and QB reach the access strip on Metal2. Cells are meant to be mirrored on alternate columns, so every shape of a net that differs between neighbours keeps half a spacing from the side edges.
+The bit cell is 2.60 um wide and 5.48 um tall. From the bottom it holds the WL line, the reset gate bridge with its contact to the R line, the access and reset strip (BL, WL gate, Q, R gate, VSS, and the mirror image), puf_pair with the substrate tie under its VSS bar, the cross-coupling, the PMOS strip, the R contacts of the PMOS gates with a Metal2 tee, and the VDD rail over the well tie. The gate lines of puf_pair run straight up through the PMOS strip, so one poly line is the gate of both the pull-down and the pull-up of each side. Q and QB reach the access strip on Metal2. Cells are meant to be mirrored on alternate columns, so every shape of a net that differs between neighbours keeps half a spacing from the side edges.
 
 ### Symmetry
 
@@ -35,31 +35,52 @@ Every shape of both leaves is the mirror image of another about the vertical axi
 
 `kp::asymmetric_layers` checks this on the recorded shapes. It compares the area of every layer's union with the area of the union of the layer and its mirror image, and it holds the crossover shapes to their half turn. tests/layout.test runs it on both leaves and on copies with a Metal1 stub added on one side, on the other, on both, and with one crossover shape unmatched.
 
-The half turn puts the Q wire nearer the pair and the QB wire nearer the PMOS strip, so the two nodes see different neighbours. The PMOS strip is raised 0.2 um above its rule minimum, which was found by extracting the cell at five heights of the strip (wiring difference Q minus QB of -29.1, -9.3, -5.9, -3.1 and 0.0 aF at 0, 0.10, 0.13, 0.16 and 0.20 um). `tclsh bench/balance.tcl` on the extracted cell gives the figures below.
+The half turn puts the Q wire nearer the pair and the QB wire nearer the PMOS strip, so the two nodes see different neighbours. Two imbalances follow. QB couples more to R, which falls by VDD at the start of every evaluation and kicks QB lower, and the two nodes carry different wiring. Both move the decision of a cell with no mismatch. The height of the PMOS strip above the crossover sets both, so it was chosen by measuring the decision itself.
 
-| Figure | Value | Run |
+`tclsh bench/bias.tcl NETLIST CORNER` bisects the DC current into Q at which a cell without mismatch changes its decision after R falls (16 steps between -1 and +1 uA, 12 ns transients, a pair 0.1 V apart counts as decided). A negative current means that the cell favours Q. The heights were compared with a first form of the same bisection (4 ns transients, 14 steps, run in a scratch folder) on the extracted cell at tt:
+
+| Raise (um) | Q minus QB wiring (aF) | Q to R minus QB to R (aF) | Flip current (nA) |
+|---|---|---|---|
+| 0 | -29.1 | -7.6 | not run |
+| 0.10 | -9.3 | -6.5 | -79.7 |
+| 0.20 | 0.0 | -5.9 | -43.5 |
+| 0.30 | 5.5 | -5.4 | -21.4 |
+| 0.40 | 9.1 | -5.0 | -6.8 |
+| 0.45 | 10.5 | -4.8 | -1.2 |
+| 0.50 | 11.6 | -4.7 | 3.7 |
+
+The layout uses 0.45 um. The flip currents of the drawn cell at the three CI corners are below. For scale, 20 fixed-seed Monte Carlo samples of the same bisection at tt on the 0.20 um layout (ngspice rndseed 1 to 20, mos_tt_mismatch) spread with an RMS of 0.36 uA, so the remaining bias is under 0.02 of the random spread at every corner.
+
+| Corner | Flip current (nA) | Run time (s) |
 |---|---|---|
-| Q wiring | 1521.06 aF | `signoff extract signoff/puf8x8.toml puf_bitcell`, then `tclsh bench/balance.tcl` |
-| QB wiring | 1521.09 aF | the same |
-| Q minus QB | -0.03 aF | the same |
-| Q to R minus QB to R | -5.9 aF | the same netlist, read from its Cw lines |
+| tt | -1.1 | 17 |
+| ss_cold | -6.0 | 19 |
+| ff_hot | 7.3 | 17 |
 
-The coupling to R is the one imbalance left, and it matters because R falls by VDD at the start of every evaluation. It is 0.4 percent of the node's wiring.
+Each was made by `tclsh bench/bias.tcl build/extracted/puf_bitcell.spice CORNER` after `signoff extract signoff/puf8x8.toml puf_bitcell`. tests/bias_sim.test runs the same bisection on the schematic cell, which is symmetric by construction, and on copies with 20 and 40 aF added to QB. It holds the plain cell under 0.5 nA (measured -0.015 nA), the sense of the shift (a load on QB needs current drawn out of Q, measured -80.9 nA for 20 aF) and its proportion (-161.1 nA for 40 aF).
+
+`tclsh bench/balance.tcl` sums the wiring of the extracted cell:
+
+| Figure | Value |
+|---|---|
+| Q wiring | 1577.64 aF |
+| QB wiring | 1567.19 aF |
+| Q minus QB | 10.45 aF |
 
 ### Ties
 
-The bit cell carries its own ties. The substrate tie lies under the VSS bar of puf_pair, because puf_pair is checked alone by the kit's deck too, and the well tie lies under the VDD rail. The question of review finding O1 was settled by two runs of `signoff run signoff/puf8x8.toml --only drc,lvs` (6 s each):
+The bit cell carries its own ties. The substrate tie lies under the VSS bar of puf_pair, because puf_pair is checked alone by the kit's deck too, and the well tie lies under the VDD rail. The question of review finding O1 was settled by two runs of `signoff run signoff/puf8x8.toml --only drc,lvs` (6 s each, made with the PMOS strip 0.20 um lower than now, which changes no tie):
 
-| Variant | drc | lvs | Bit cell area |
-|---|---|---|---|
-| With ties (the drawn leaves) | pass | pass | 13.598 um2 |
-| Without ties (tests/cases/tie_study/tapless.patch applied to a clone) | LU.a at the PMOS strip, LU.b at both NMOS strips and at puf_pair | untied substrate and well bodies | 13.598 um2 |
+| Variant | drc | lvs |
+|---|---|---|
+| With ties (the drawn leaves) | pass | pass |
+| Without ties (tests/cases/tie_study/tapless.patch applied to a clone) | LU.a at the PMOS strip, LU.b at both NMOS strips and at puf_pair | untied substrate and well bodies |
 
 A tapless bit cell therefore needs the row-cell route with puf_tap. That variant was not drawn. From this layout it could drop about 0.4 um of height (the well tie band and part of the substrate tie), about 1.0 um2 of the bit cell, but it needs a tap column of about 1.1 um by 4.8 um in every row, and eight columns then save about 3 percent of the array. That estimate is too small to outweigh a leaf that is clean alone, so the ties stay in the cell. puf_tap is still on the pending list for the periphery.
 
 ### Area
 
-The bit cell's bounding box is 13.598 um2, against the 10 um2 of the stretch row cell_area, which is missed. The pair is 5.088 um2 with its substrate tie. The array's area per bit is reported once the tiler exists.
+The bit cell's bounding box is 14.248 um2, against the 10 um2 of the stretch row cell_area, which is missed. About 1.2 um2 of it is the raise of the PMOS strip that cancels the decision bias. The pair is 5.088 um2 with its substrate tie. The array's area per bit is reported once the tiler exists.
 
 ## Sign-off
 
