@@ -2,6 +2,15 @@
 
 kaspuftiles is a library of hand-drawn Magic leaf cells for an SRAM PUF array on IHP SG13G2 (1.2 V, sg13_lv devices). Its bit cell is a pair of cross-coupled NOR gates with two access devices. It is written and read like an ordinary SRAM cell, and after a reset each cell settles to a value set by its own mismatch, so the array also gives the chip a power-up fingerprint without a stored key. Every leaf is drawn from a Tcl procedure, a tiler abuts the leaves into arrays, and ngspice benches with tclsh statistics characterise the arrays.
 
+## Cells
+
+| Cell | Contents | Ports | State |
+|---|---|---|---|
+| puf_pair | The two cross-coupled pull-down NMOS of the latch with a dummy gate at each end of the diffusion, and a substrate tie | Q, QB, VSS | Drawn, clean in DRC and LVS |
+| puf_bitcell | The NOR-latch bit cell around puf_pair, with its own well and substrate ties | Q, QB, R, WL, BL, BLB, VDD, VSS | Drawn, clean in DRC and LVS |
+
+The periphery leaves, the tiler and the 8x8 array are later steps. signoff/pending lists every part that is not built yet, and docs/design.md describes the cells and the figures measured on them.
+
 ## Building and testing
 
 On a fresh machine you build and test the library from the repository root with two commands:
