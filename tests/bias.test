@@ -30,29 +30,29 @@ test bisect-garbled {a range that is no number fails} -body {
 } -returnCodes error -result {bisection range low to 1 is not increasing}
 
 test winner-q {Q high wins} {
-    bias::winner "vq = 1.2\nvqb = 1e-5"
+    bias::winner {vq 1.2 vqb 1e-5}
 } 1
 test winner-qb {QB high wins} {
-    bias::winner "vq = 2e-5\nvqb = 1.19"
+    bias::winner {vq 2e-5 vqb 1.19}
 } 0
 test winner-just-decided {a pair 0.1 V apart is decided} {
-    bias::winner "vq = 0.55\nvqb = 0.45"
+    bias::winner {vq 0.55 vqb 0.45}
 } 1
 test winner-undecided {a pair just under 0.1 V apart fails} -body {
-    bias::winner "vq = 0.5499\nvqb = 0.45"
+    bias::winner {vq 0.5499 vqb 0.45}
 } -returnCodes error -match glob -result {the cell is undecided*}
-test winner-missing {output without node voltages fails} -body {
-    bias::winner "vq = 1.2"
+test winner-missing {figures without both node voltages fail} -body {
+    bias::winner {vq 1.2}
 } -returnCodes error -result {the run printed no node voltages}
-test winner-garbled {a voltage that is no number fails} -body {
-    bias::winner "vq = high\nvqb = 0"
-} -returnCodes error -result {the run printed no node voltages}
+test garbled-figure {a printed voltage that is no number fails} -body {
+    spice::figures "fig vq high\nfig vqb 0" {vq vqb}
+} -returnCodes error -result {figure vq has no number: 'high'}
 
-test corner-unknown {a corner the bench lacks fails} -body {
-    bias::flip_current [file join $root schematic puf_bitcell.spice] nokit_corner
-} -returnCodes error -match glob -result {corner nokit_corner is not one of *}
+test corner-unknown {a corner the limits file lacks fails} -body {
+    spice::setup {-corner nokit_corner -dir /nonexistent}
+} -returnCodes error -result {unknown corner nokit_corner}
 test netlist-missing {a missing netlist fails} -body {
-    bias::flip_current [file join $root build nothing.spice] tt
-} -returnCodes error -match glob -result {netlist * cannot be read}
+    spice::setup [list -corner tt -netlist [file join $root build nothing.spice] -dir [makeDirectory bias_scratch]]
+} -returnCodes error -match glob -result {netlist * is missing}
 
 cleanupTests

@@ -29,9 +29,14 @@ Cplant $node VSS $farad
 }
 
 puts "bias_sim.test: bisecting the schematic cell, plain and with 20 and 40 aF on QB"
-set plain [bias::flip_current [planted plain QB 0] tt]
-set light [bias::flip_current [planted light QB 20e-18] tt]
-set heavy [bias::flip_current [planted heavy QB 40e-18] tt]
+proc flip {name farad} {
+    set netlist [planted $name QB $farad]
+    set folder [file join $::scratch run_$name]
+    bias::flip_current [spice::setup [list -corner tt -netlist $netlist -dir $folder]]
+}
+set plain [flip plain 0]
+set light [flip light 20e-18]
+set heavy [flip heavy 40e-18]
 puts [format "bias_sim.test: flip currents %.3f, %.3f and %.3f nA" \
     [expr {$plain * 1e9}] [expr {$light * 1e9}] [expr {$heavy * 1e9}]]
 
