@@ -12,9 +12,8 @@ namespace eval kp::bitcell {
     variable reset_y   -0.87
     variable word_y    -1.26
     variable bitline    {0.965 1.165}
-    # PMOS strip above the pair
-    # PMOS strip raised 0.45 um over its rule minimum, which cancels the
-    # systematic decision bias of the extracted cell (see the design notes)
+    # PMOS strip above the pair, raised 0.45 um over its rule minimum,
+    # which cancels the decision bias of the extracted cell
     variable pdiff      {2.61 2.91}
     variable pdiff_x    0.97
     variable pmos_y     2.76
