@@ -82,6 +82,72 @@ A tapless bit cell therefore needs the row-cell route with puf_tap. That variant
 
 The bit cell's bounding box is 14.248 um2, against the 10 um2 of the stretch row cell_area, which is missed. About 1.2 um2 of it is the raise of the PMOS strip that cancels the decision bias. The pair is 5.088 um2 with its substrate tie. The array's area per bit is reported once the tiler exists.
 
+## Cell characterisation
+
+The cell and latch benches characterise the extracted bit cell at tt (1.2 V, 27 C) and ss_cold (ss, 1.08 V, -40 C). signoff supplies the models, the corner, the mismatch seed and the netlist:
+
+    signoff sim signoff/puf8x8.toml cell latch --corner ss_cold
+    signoff sim signoff/puf8x8.toml latch --corner tt --samples 40 -j 4
+    tclsh bench/sigma.tcl build/signoff/puf8x8.sim.latch/spec/latch
+
+You can also run a bench outside signoff with `tclsh bench/latch.tcl -corner tt -netlist extracted -dir FOLDER`, which copies the kit's start-up file into FOLDER. Every figure below was made on the layout of commit f5c9a53, whose leaf sources are those of this tree.
+
+### Reset, write and read
+
+A write is judged with the bitline driven by an ideal source and the wordline pulsed for 0.5 ns with 50 ps edges. A read is judged with both bitlines held at VDD, which is the worst case for the low node. The nominal runs add a bench-only current of g times 1 mV into Q, so that the resolution time is defined. The Monte Carlo runs carry none.
+
+| Figure | tt | ss_cold | Meaning |
+|---|---|---|---|
+| Write of 0, write of 1, read | pass, pass, pass | pass, pass, pass | Each write from the opposite state |
+| Write time | 58 ps | 88 ps | WL rising to the flip |
+| Write margin | 402 mV | 299 mV | Highest BL level that still writes 0 with BLB and WL at VDD (DC sweep) |
+| Write margin, worst of 40 samples | 368 mV | 264 mV | |
+| Read disturb | 135 mV | 94 mV | Largest low-node voltage during the read |
+| Read disturb, worst of 40 samples | 149 mV | 108 mV | |
+| Reset level | 0.22 mV | 0.04 mV | Larger node voltage when R starts to fall after a 1 ns reset |
+| Resolution | 0.41 ns | 1.76 ns | R falling through 50 percent to a split of 0.8 VDD |
+| Resolution, worst of 40 samples | 0.48 ns | 2.25 ns | With each sample's own mismatch |
+
+The read disturb at ff_hot is 194 mV (the same bench, one run). A 1 ns reset from either stored value leaves the nodes within about 1e-5 uV of each other, which is numerical noise, so the cell keeps no memory of its data through a reset.
+
+### Metastable point, tau and offset
+
+The offset is the differential voltage v(q) - v(qb) of the unstable equilibrium with R low. The latch bench finds it where the current of a floating source between Q and QB crosses zero, so it compares directly with the noise sigma at the same point. The hand figure (Pelgrom) weights the threshold sigma of each device, A/sqrt(W L) with A = 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos from the kit's mismatch file, by its transconductance at the operating point. It also takes the kit's mobility, width and length terms, and the stacked PMOS pass their share through the stack node.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Metastable level | 0.554 V | 0.515 V |
+| g, from the sweep slope and from the gm's | 92.0 uS, 92.0 uS | 14.2 uS, 14.2 uS |
+| tau, transient growth from 2 to 20 mV | 54 ps | 336 ps |
+| tau, from the pole of the small-signal response | 54 ps | 340 ps |
+| tau over 40 samples | 49 to 59 ps | 251 to 462 ps |
+| Node capacitance, g times tau | 4.98 fF | 4.82 fF |
+| Offset sigma, hand | 15.4 mV | 14.3 mV |
+| Offset sigma, 40 samples (99 percent interval) | 17.8 mV (13.7 to 24.9) | 16.6 mV (12.8 to 23.1) |
+| Monte Carlo over hand | 1.16 | 1.16 |
+| Noise sigma, integrated .noise of v(q, qb) from f/100 to 100 f of the pole | 1.45 mV | 1.16 mV |
+| Noise sigma, sqrt(kT/C) | 0.91 mV | 0.82 mV |
+| Offset sigma over noise sigma, 40 samples | 12.3 | 14.2 |
+
+At tt the hand figure splits into the pull-down pair (13.75 mV), the QB-gated PMOS (6.41 mV), the R-gated PMOS (0.28 mV), and the mobility, width and length terms (1.78, 1.06 and 1.50 mV). The reset, access and dummy devices add nothing. The threshold spread of the pair alone, sqrt(2) times 3.9 mV um over sqrt(0.5 um times 0.13 um), is 21.6 mV, and referred to v(q) - v(qb) through the latch it is 13.75 mV. A second draw at tt (`--seed 2`) gives 13.8 mV, 0.90 of the hand figure, and the two draws together give 15.9 mV. `bench/sigma.tcl` fails when the hand figure lies outside the 99 percent interval of the measured sigma, which for 40 samples is 0.77 to 1.40 times the measured value, so a factor of two is always caught. tests/check/bench_offset.py repeats the sigma and the interval with numpy and scipy.
+
+tau is two to three times the early estimate of 20 to 25 ps because each storage node carries about 5 fF, much of it overlap and junction capacitance of the pull-down, the end dummy and the access device. The noise step, the evaluation window and the budget of the noise and trim benches must be planned from these figures (review finding O2). At ss_cold the slowest of 64 cells in 40 chips starts a few uV from balance and needs about 12 tau, or about 5.3 ns after R falls, which is inside the 10 ns cycle but leaves less room than the plan assumed.
+
+### Project rows
+
+signoff/puf8x8.toml adds rows of the project's own that hold the bit cell to these results on every run. A row once met fails CI when missed.
+
+| Row | Figure | Limit | Samples | Corners |
+|---|---|---|---|---|
+| cell_write0, cell_write1 | cell.write0_ok, cell.write1_ok | 1 | none | tt, ss_cold, ff_hot |
+| cell_read | cell.read_ok | 1 | none | tt, ss_cold, ff_hot |
+| cell_ratio | cell.cell_ratio | at least 1.5 | none | tt, ss_cold, ff_hot |
+| decision_bias | bias.bias_current_na | -20 to 20 nA | none | tt, ss_cold, ff_hot |
+| offset_over_noise | latch.offset_noise (offset over its own .noise sigma) | sigma at least 5 | 40 | tt |
+| offset_against_hand | latch.offset_hand_units (offset over the sample's hand figure) | sigma 0.7 to 1.4 | 40 | tt |
+
+The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) puts the PMOS strip back at its rule minimum, and sign-off catches it through decision_bias with -258 nA at ff_hot and -65 to -258 nA over the three corners.
+
 ## Sign-off
 
-`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN. drc, lvs and pex pass for puf_pair and puf_bitcell, and every spec row is open under signoff/pending because its bench (eval, pair, noise, trim, pattern) is a later step. The run takes 6 s wall time and 12 s of CPU on this machine.
+`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN. drc, lvs and pex pass for puf_pair and puf_bitcell, the project rows above pass, the planted fault is caught, and every row of the specification is open under signoff/pending because its bench (eval, pair, noise, trim, pattern) is a later step. The stretch row cell_area is printed as missed.
