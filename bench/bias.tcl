@@ -4,8 +4,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
 
 namespace eval bias {
-    variable steps 16
-    variable span 1e-6
+    # 19 halvings of +-5 uA leave 20 pA, well inside one sample's spread
+    variable steps 19
+    variable span 5e-6
 }
 
 # Bisect the value where a decision flips; decide returns 0 or 1

@@ -37,7 +37,7 @@ Every shape of both leaves is the mirror image of another about the vertical axi
 
 The half turn puts the Q wire nearer the pair and the QB wire nearer the PMOS strip, so the two nodes see different neighbours. Two imbalances follow. QB couples more to R, which falls by VDD at the start of every evaluation and kicks QB lower, and the two nodes carry different wiring. Both move the decision of a cell with no mismatch. The height of the PMOS strip above the crossover sets both, so it was chosen by measuring the decision itself.
 
-`tclsh bench/bias.tcl NETLIST CORNER` bisects the DC current into Q at which a cell without mismatch changes its decision after R falls (16 steps between -1 and +1 uA, 12 ns transients, a pair 0.1 V apart counts as decided). A negative current means that the cell favours Q. The heights were compared with a first form of the same bisection (4 ns transients, 14 steps, run in a scratch folder) on the extracted cell at tt:
+The bias bench (bench/bias.tcl, run by `signoff sim signoff/puf8x8.toml bias --corner CORNER`) bisects the DC current into Q at which the cell changes its decision after R falls (19 halvings of -5 to +5 uA, 12 ns transients, a pair 0.1 V apart counts as decided). A negative current means that the cell favours Q. The heights were compared with a first form of the same bisection (4 ns transients, 14 steps, run in a scratch folder) on the extracted cell at tt:
 
 | Raise (um) | Q minus QB wiring (aF) | Q to R minus QB to R (aF) | Flip current (nA) |
 |---|---|---|---|
@@ -49,15 +49,17 @@ The half turn puts the Q wire nearer the pair and the QB wire nearer the PMOS st
 | 0.45 | 10.5 | -4.8 | -1.2 |
 | 0.50 | 11.6 | -4.7 | 3.7 |
 
-The layout uses 0.45 um. The flip currents of the drawn cell at the three CI corners are below. For scale, 20 fixed-seed Monte Carlo samples of the same bisection at tt on the 0.20 um layout (ngspice rndseed 1 to 20, mos_tt_mismatch) spread with an RMS of 0.36 uA, so the remaining bias is under 0.02 of the random spread at every corner.
+The layout uses 0.45 um. The flip currents of the drawn cell without mismatch at the three CI corners are below. For scale, the same bench on 40 fixed-seed Monte Carlo samples at tt (`signoff sim signoff/puf8x8.toml bias --corner tt --samples 40 -j 8`, 2.0 min wall and 14 min CPU on 8 cores) gives a sigma of 0.90 uA and a mean of +0.24 uA, which is 1.7 standard errors from zero. The bias left by the layout is about 0.001 of the random spread at tt and under 0.01 at the other corners.
 
 | Corner | Flip current (nA) | Run time (s) |
 |---|---|---|
-| tt | -1.1 | 17 |
-| ss_cold | -6.0 | 19 |
-| ff_hot | 7.3 | 17 |
+| tt | -1.15 | 21 |
+| ss_cold | -6.02 | 24 |
+| ff_hot | 7.28 | 23 |
 
-Each was made by `tclsh bench/bias.tcl build/extracted/puf_bitcell.spice CORNER` after `signoff extract signoff/puf8x8.toml puf_bitcell`. tests/bias_sim.test runs the same bisection on the schematic cell, which is symmetric by construction, and on copies with 20 and 40 aF added to QB. It holds the plain cell under 0.5 nA (measured -0.015 nA), the sense of the shift (a load on QB needs current drawn out of Q, measured -80.9 nA for 20 aF) and its proportion (-161.1 nA for 40 aF).
+Each was made by `signoff sim signoff/puf8x8.toml bias --corner CORNER`. An earlier 20-sample spread of 0.36 uA is not used. Its draws came from ngspice's rndseed in a scratch folder, which is not known to repeat the kit's agauss draws, and 11 of the 40 fixed-seed samples fell outside the first bench's range of 1 uA, so that spread was too small.
+
+tests/bias_sim.test runs the same bisection on the schematic cell, which is symmetric by construction, and on copies with 20 and 40 aF added to QB. It holds the plain cell under 0.5 nA (measured -0.015 nA), the sense of the shift (a load on QB needs current drawn out of Q, measured -80.9 nA for 20 aF) and its proportion (-161.1 nA for 40 aF).
 
 `tclsh bench/balance.tcl` sums the wiring of the extracted cell:
 
