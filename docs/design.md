@@ -135,6 +135,12 @@ At tt the hand figure splits into the pull-down pair (13.75 mV), the QB-gated PM
 
 tau is two to three times the early estimate of 20 to 25 ps because each storage node carries about 5 fF, much of it overlap and junction capacitance of the pull-down, the end dummy and the access device. The noise step, the evaluation window and the budget of the noise and trim benches must be planned from these figures (review finding O2). At ss_cold the slowest of 64 cells in 40 chips starts a few uV from balance and needs about 12 tau, or about 5.3 ns after R falls, which is inside the 10 ns cycle but leaves less room than the plan assumed.
 
+### Decision in current terms
+
+The trim of a later step measures code weights, cell offsets and noise as the current at Q that changes the decision after R falls. In those terms the offset-to-noise ratio is smaller than the static one, because the pull-up stacks, not the pull-down pair, set most of the decision. On the extracted cell at tt the flip current spreads with a sigma of 0.90 uA over 40 samples (the bias run above), and g times the noise sigma is 92.0 uS times 1.45 mV, or 133 nA, which gives a ratio of 6.8 against 12.3 from the static offset. On the schematic cell the study of the second review found 4.4 by the same measure and 6.5 against a fitted noise current (doc/design_review.rst). Both are near the plan's floor of five, which bears on the kept_alg3 row, so the noise and trim benches must use the current form.
+
+The bisection of the bias bench was compared with the study's own bench (bench/study/skew_step.tcl), which finds the constant current that cancels an ideal load. For 20 aF on one node of the schematic cell the two give 80.9 nA (tests/bias_sim.test, load on QB) and 85.3 nA (load on Q).
+
 ### Project rows
 
 signoff/puf8x8.toml adds rows of the project's own that hold the bit cell to these results on every run. A row once met fails CI when missed.
@@ -153,3 +159,25 @@ The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) put
 ## Sign-off
 
 `signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN. drc, lvs and pex pass for puf_pair and puf_bitcell, the project rows above pass, the planted fault is caught, and every row of the specification is open under signoff/pending because its bench (eval, pair, noise, trim, pattern) is a later step. The stretch row cell_area is printed as missed.
+
+## Run times
+
+Every time below was measured on this machine (8 cores) unless it names 2 cores.
+
+| Run | Wall | CPU |
+|---|---|---|
+| `make` (both leaves) | 0.3 s | 0.3 s |
+| `signoff run signoff/puf8x8.toml --only drc,lvs,pex` | 8.5 s | 15 s |
+| cell bench, one corner | 4.5 s | 4.8 s |
+| latch bench, one corner | 1.9 s | 2.3 s |
+| bias bench, one corner | 21 to 24 s | 21 to 24 s |
+| latch bench, 40 samples on 4 cores | 10 s | 33 s |
+| cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
+| bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
+| Fault pmos_strip_lowered (rebuild and the bias bench at three corners) | 37 s | 2.2 min |
+| `tclsh tests/all.tcl` | 51 s | 50 s |
+| tests/bias_sim.test (three bisections) | 43 s | 42 s |
+| Whole `signoff run signoff/puf8x8.toml` | 26 s | 2.0 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone, empty HOME | 2.4 min | 3.3 min |
+
+The CI total is 3.3 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and the fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.

@@ -1,6 +1,6 @@
 # Review findings
 
-This table follows the design review of the 8x8 PUF array plan. Each row names the finding, the state of its fix in this repository and the test or run that shows it. A finding that belongs to a later step of the order of work stays open, with the step that will close it.
+This table follows the design review of the 8x8 PUF array plan. The cases of the second review, worked through the bit cell, are in doc/design_review.rst. Each row names the finding, the state of its fix in this repository and the test or run that shows it. A finding that belongs to a later step of the order of work stays open, with the step that will close it.
 
 | Finding | Fix | State | Shown by |
 |---|---|---|---|
