@@ -211,17 +211,10 @@ proc study::point::run {corner folder kit} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set corner tt
-    set folder [file join $study::root build study]
-    set kit ihp-sg13g2
-    foreach {option value} $argv {
-        switch -- $option {
-            -corner { set corner $value }
-            -out    { set folder $value }
-            -kit    { set kit $value }
-            default { puts stderr "cell_point: unknown option $option"; exit 2 }
-        }
-    }
+    set options [study::options cell_point $argv]
+    set corner [dict get $options -corner]
+    set folder [dict get $options -out]
+    set kit [dict get $options -kit]
     set folder [file join $folder $corner]
     set start [clock milliseconds]
     if {[catch {study::point::run $corner $folder $kit} figures]} {

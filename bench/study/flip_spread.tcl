@@ -204,19 +204,11 @@ proc study::flip::run {corner folder kit point seed} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set corner tt
-    set folder [file join $study::root build study]
-    set kit ihp-sg13g2
-    set seed 1
-    foreach {option value} $argv {
-        switch -- $option {
-            -corner { set corner $value }
-            -out    { set folder $value }
-            -kit    { set kit $value }
-            -seed   { set seed $value }
-            default { puts stderr "flip_spread: unknown option $option"; exit 2 }
-        }
-    }
+    set options [study::options flip_spread $argv {-seed 1}]
+    set corner [dict get $options -corner]
+    set folder [dict get $options -out]
+    set kit [dict get $options -kit]
+    set seed [dict get $options -seed]
     set folder [file join $folder $corner]
     set start [clock milliseconds]
     if {[catch {

@@ -220,17 +220,10 @@ proc study::noisy::run {corner folder kit point skew} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set corner tt
-    set folder [file join $study::root build study]
-    set kit ihp-sg13g2
-    foreach {option value} $argv {
-        switch -- $option {
-            -corner { set corner $value }
-            -out    { set folder $value }
-            -kit    { set kit $value }
-            default { puts stderr "skew_noise: unknown option $option"; exit 2 }
-        }
-    }
+    set options [study::options skew_noise $argv]
+    set corner [dict get $options -corner]
+    set folder [dict get $options -out]
+    set kit [dict get $options -kit]
     set folder [file join $folder $corner]
     set start [clock milliseconds]
     if {[catch {

@@ -248,17 +248,10 @@ proc study::skew::run {corner folder kit point} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set corner tt
-    set folder [file join $study::root build study]
-    set kit ihp-sg13g2
-    foreach {option value} $argv {
-        switch -- $option {
-            -corner { set corner $value }
-            -out    { set folder $value }
-            -kit    { set kit $value }
-            default { puts stderr "skew_step: unknown option $option"; exit 2 }
-        }
-    }
+    set options [study::options skew_step $argv]
+    set corner [dict get $options -corner]
+    set folder [dict get $options -out]
+    set kit [dict get $options -kit]
     set folder [file join $folder $corner]
     set start [clock milliseconds]
     if {[catch {

@@ -312,3 +312,17 @@ proc study::run_deck {folder name deck kit} {
     }
     return $text
 }
+
+# Read the options of a study script: -corner, -out and -kit
+proc study::options {tool argv {extra {}}} {
+    variable root
+    set options [dict create -corner tt -out [file join $root build study] -kit ihp-sg13g2 {*}$extra]
+    foreach {option value} $argv {
+        if {![dict exists $options $option]} {
+            puts stderr "$tool: unknown option $option"
+            exit 2
+        }
+        dict set options $option $value
+    }
+    return $options
+}
