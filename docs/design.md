@@ -92,7 +92,7 @@ The cell and latch benches characterise the extracted bit cell at tt (1.2 V, 27 
     signoff sim signoff/puf8x8.toml latch --corner tt --samples 40 -j 4
     tclsh bench/sigma.tcl build/signoff/puf8x8.sim.latch/spec/latch
 
-You can also run a bench outside signoff with `tclsh bench/latch.tcl -corner tt -netlist extracted -dir FOLDER`, which copies the kit's start-up file into FOLDER. Every figure below was made on the layout of commit f5c9a53, whose leaf sources are those of this tree.
+You can also run a bench outside signoff with `tclsh bench/latch.tcl -corner tt -netlist extracted -dir FOLDER`, which copies the kit's start-up file into FOLDER. The figures of the cell and latch benches below were made on the layout of commit f5c9a53, whose leaf geometry is that of this tree.
 
 ### Reset, write and read
 
