@@ -29,7 +29,8 @@ test rule-missing {a rule the rules file lacks fails with its name} -body {
 
 # Widths, just at and just past each minimum
 kp::begin scratch_cell
-foreach {layer width} {poly 0.13 ndiff 0.15 m1 0.16 m2 0.20 nwell 0.62} {
+dict for {layer name} $kp::width_rule {
+    set width [kp::rule $name]
     test width-at-$layer "a $layer rectangle at its minimum width is drawn" -body {
         kp::rect $layer 0 0 $width 1.0
     } -result {}
@@ -46,9 +47,12 @@ foreach {layer width} {poly 0.13 ndiff 0.15 m1 0.16 m2 0.20 nwell 0.62} {
 test garbled-coordinate {a coordinate that is no number fails} -body {
     kp::rect poly 0 0 0.13 one
 } -returnCodes error -result {coordinate 'one' is not a number}
-test off-grid {a coordinate off the 5 nm grid fails} -body {
-    kp::rect poly 0 0 0.132 1
-} -returnCodes error -result {coordinate 0.132 is off the 0.005 um grid}
+test off-grid {a coordinate 2.5 nm off the 5 nm grid fails} -body {
+    kp::rect poly 0 0 0.1325 1
+} -returnCodes error -result {coordinate 0.1325 is off the 0.005 um grid}
+test on-grid {a coordinate on the 5 nm grid is drawn} -body {
+    kp::rect poly 0 0 0.135 1
+} -result {}
 test reversed {a reversed rectangle fails} -body {
     kp::rect poly 0.13 0 0 1
 } -returnCodes error -match glob -result {rectangle * is empty or reversed}
