@@ -175,9 +175,9 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
 | bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
 | Fault pmos_strip_lowered (rebuild and the bias bench at three corners) | 37 s | 2.2 min |
-| `tclsh tests/all.tcl` | 51 s | 50 s |
-| tests/bias_sim.test (three bisections) | 43 s | 42 s |
+| `tclsh tests/all.tcl` on 2 cores | 68 s | 66 s |
+| tests/bias_sim.test (three bisections) on 2 cores | 57 s | 56 s |
 | Whole `signoff run signoff/puf8x8.toml` | 26 s | 2.0 min |
-| `bash .ci/run` on 2 cores (taskset), fresh clone, empty HOME | 2.4 min | 3.3 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone, empty HOME | 2.9 min | 3.9 min |
 
-The CI total is 3.3 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and the fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
+The CI total is 3.9 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and the fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
