@@ -31,7 +31,7 @@ The bit cell is 2.60 um wide and 5.48 um tall. From the bottom it holds the WL l
 
 ### Symmetry
 
-Every shape of both leaves is the mirror image of another about the vertical axis between Q and QB, except the cross-coupling. A cross-coupled pair cannot be drawn wholly mirror-symmetric. A shape of Q that crosses the axis would meet its own mirror image, which belongs to QB, so Q would have to stay on its side, and then the gate of the Q-side pull-down (net QB) would have to touch its drain (net Q) along the axis, where the other device's drain already lies. The cross-coupling is therefore drawn as a half turn about a point on the axis. The gate contact of Q lands on the right gate 1.46 um above the pair's base and the gate contact of QB lands on the left gate at 1.94 um, each with its Metal1 wire across the axis. Both nets then have the same shapes, shifted by 0.48 um.
+Every shape of both leaves is the mirror image of another about the vertical axis between Q and QB, except the cross-coupling. A cross-coupled pair cannot be drawn wholly mirror-symmetric. A shape of Q that crosses the axis would meet its own mirror image, which belongs to QB, so Q would have to stay on its side, and then the gate of the Q-side pull-down (net QB) would have to touch its drain (net Q) along the axis, where the other device's drain already lies. The cross-coupling is therefore drawn as a half turn about a point on the axis. The gate contact of Q lands on the right gate 1.46 um above the pair's base and the gate contact of QB lands on the left gate at 1.94 um, each with its Metal1 wire across the axis. Both nets then have the same shapes, the crossover of one turned half a turn against the other.
 
 `kp::asymmetric_layers` checks this on the recorded shapes. It compares the area of every layer's union with the area of the union of the layer and its mirror image, and it holds the crossover shapes to their half turn. tests/layout.test runs it on both leaves and on copies with a Metal1 stub added on one side, on the other, on both, and with one crossover shape unmatched.
 
@@ -71,14 +71,14 @@ tests/bias_sim.test runs the same bisection on the schematic cell, which is symm
 
 ### Ties
 
-The bit cell carries its own ties. The substrate tie lies under the VSS bar of puf_pair, because puf_pair is checked alone by the kit's deck too, and the well tie lies under the VDD rail. The question of review finding O1 was settled by two runs of `signoff run signoff/puf8x8.toml --only drc,lvs` (6 s each, made with the PMOS strip 0.20 um lower than now, which changes no tie):
+The bit cell carries its own ties. The substrate tie lies under the VSS bar of puf_pair, because puf_pair is checked alone by the kit's deck too, and the well tie lies under the VDD rail. The question of review finding O1 was settled by two runs of `signoff run signoff/puf8x8.toml --only drc,lvs` (6 s each, both made with the PMOS strip 0.25 um lower than now, which changes no tie). The drawn leaves pass drc and lvs again in every CI run.
 
 | Variant | drc | lvs |
 |---|---|---|
 | With ties (the drawn leaves) | pass | pass |
 | Without ties (tests/cases/tie_study/tapless.patch applied to a clone) | LU.a at the PMOS strip, LU.b at both NMOS strips and at puf_pair | untied substrate and well bodies |
 
-A tapless bit cell therefore needs the row-cell route with puf_tap. That variant was not drawn. From this layout it could drop about 0.4 um of height (the well tie band and part of the substrate tie), about 1.0 um2 of the bit cell, but it needs a tap column of about 1.1 um by 4.8 um in every row, and eight columns then save about 3 percent of the array. That estimate is too small to outweigh a leaf that is clean alone, so the ties stay in the cell. puf_tap is still on the pending list for the periphery.
+A tapless bit cell therefore needs the row-cell route with puf_tap. That variant was not drawn. From this layout it could drop about 0.4 um of height (the well tie band and part of the substrate tie), about 1.0 um2 of the bit cell, but it needs a tap column of about 1.1 um by 5.1 um in every row, and eight columns then save about 2 percent of the array. That estimate is too small to outweigh a leaf that is clean alone, so the ties stay in the cell. puf_tap is still on the pending list for the periphery.
 
 ### Area
 
@@ -177,7 +177,7 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | Fault pmos_strip_lowered (rebuild and the bias bench at three corners) | 37 s | 2.2 min |
 | `tclsh tests/all.tcl` on 2 cores | 68 s | 66 s |
 | tests/bias_sim.test (three bisections) on 2 cores | 57 s | 56 s |
-| Whole `signoff run signoff/puf8x8.toml` | 26 s | 2.0 min |
+| Whole `signoff run signoff/puf8x8.toml` | 46 s | 2.9 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone, empty HOME | 2.9 min | 3.9 min |
 
 The CI total is 3.9 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and the fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
