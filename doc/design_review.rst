@@ -1,5 +1,131 @@
-Design review cases
-===================
+Design reviews
+==============
+
+A review reads the plan (kaspuftiles architecture), and in later rounds the
+specification and the cells as built, looking for ways in which the design
+or its sign-off can fail. Each finding is checked by hand arithmetic, the
+kit's rule decks or the shortest run that decides it before it is taken.
+Every finding then gets one row below with its failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. A
+finding whose fix belongs to a later step of the order of work stays open
+with that step, and a rule that cannot be tested yet is held by the reason
+of a row of signoff/pending. When you close a finding, replace its open step
+with the test or run that covers it.
+
+Severity is judged from the failing case. High means that sign-off would
+pass a faulty design or could not pass a sound one. Medium means that the
+build, a test or the CI budget fails in plain view. Low means that the
+failure is rare, and None that the case did not hold.
+
+Design review of the plan
+-------------------------
+
+The first round is the design review of the plan. Findings that it made
+twice are listed once, under the name kept there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - O1. A bit cell that relies on the array's taps fails the latch-up
+       rules LU.a and LU.b when sign-off checks it alone against the full
+       deck.
+     - High
+     - Every leaf with devices carries its own ties. The bit cell has a
+       substrate tie under the VSS bar of puf_pair and a well tie under its
+       VDD rail. puf_tap is drawn.
+     - Closed. drc and lvs of every leaf in
+       ``signoff run signoff/puf8x8.toml`` in CI, and the tapless run
+       recorded in doc/design.md (section Ties).
+   * - O2. A noise step of tau/10 at 25 ps implies a tau that does not
+       resolve in the evaluation window, and a realistic tau makes the step
+       as long as tau.
+     - High
+     - tau is measured at each run's corner and sample, the window runs
+       from R release until every pair is 0.1 V apart, and the step is the
+       largest that passes the static case, at most tau/3.
+     - Open, step 4
+   * - O3. ``make`` on a clean clone cannot write Liberty, Verilog or the
+       datasheet, because they read sign-off figures that do not exist yet.
+     - Medium
+     - ``make`` builds layouts, netlists and LEF. ``make views`` runs after
+       ``signoff run`` in ``make test`` and fails when there is no run to
+       read.
+     - Open, step 6
+   * - O4. The trim sweep can leave a sample with no crossing cell, so
+       noise_sigma gets no value and its row fails.
+     - High
+     - A fixed centring load of four units on QB, a unit of about 1.5 noise
+       sigma, and a noise-free null of each cell's offset by a bench-only
+       current source before the sweep. The fit exits non-zero when nothing
+       crosses.
+     - Open, step 5
+   * - O5. The .noise band starts at the evaluation rate and loses the
+       white noise below it, so sigma_ratio reads about 1.8 on a correct
+       design.
+     - High
+     - The band is set by the pole frequency, the sources also carry the
+       flicker part, and a test fails when more than 1 percent of a
+       one-pole integral lies outside the band. The band's lower end is set
+       by A5.
+     - Open, step 4
+   * - L3. A 2.5 ns eval transient leaves the slowest pair of a sample
+       unresolved, so the binding row reports no value for a design that
+       resolves in 4 ns.
+     - High
+     - The transient runs to 12 ns, one behavioural node carries the least
+       pair difference, and an unresolved pair gives cycle_ns equal to the
+       run's length, which fails the row.
+     - Open, step 3
+   * - L4. The static noise check cannot pass at a 25 ps step, because the
+       interpolated sources of a latch held by a write give a quarter to 85
+       percent of the variance.
+     - Medium
+     - The static case is one half of the latch with R low and its input
+       tied to its output, run at the bench's step with sources sized from
+       its own .noise, within 10 percent.
+     - Open, step 4
+   * - L5. Magic creates an empty cell for a missing or unreadable subcell,
+       so the dummy check finds no pair and passes.
+     - High
+     - The structural check compares the pairs and ring segments it judged
+       with the tiler's counts, and fails on another count, a newly created
+       cell or a Tcl error.
+     - Closed in step 2. ``make check-layout``, cases ``structure-*`` in
+       tests/structure.test (a missing file, an empty cell, one dummy
+       removed, one ring segment left out, and a layout in which no pair is
+       found).
+   * - C1. A short reset at ss_cold can leave a residual of tens of uV,
+       which moves the cells with the smallest offsets toward their old
+       value. The noise bench starts from an ideal reset and cannot see it.
+     - High
+     - eval starts from a stored checkerboard, so the reset must erase data
+       that disagrees with half the cells (see A3). It prints
+       reset_residual_uv, held to 50 uV by a goal of the project.
+     - Open, step 3
+   * - B2. A deck with two arrays and faults that re-run all 40 samples
+       cost about 47 CPU minutes against the 20 planned.
+     - Medium
+     - eval holds one array and a separate pair bench holds two, at tt
+       only. Faults rebuild only what their patch touches, and the fault
+       runs have their own line in the budget.
+     - Open, step 3
+   * - B4. The CI table left out characterisation, the a_p run, the static
+       noise transient and the test suites, and came to about 150 CPU
+       minutes.
+     - Medium
+     - The budget is 100 CPU minutes measured, with every item listed. A
+       bench over its estimate cuts simulated time that carries no
+       information, never samples, corners, evaluations or faults.
+     - Open until every bench of the budget is measured, step 4. The run
+       times so far are kept in doc/design.md (section Run times).
+
+Second review of the plan
+-------------------------
 
 The cases below come from a second review of the plan (kaspuftiles
 architecture), made by reading the plan and the specification. Each was
@@ -10,7 +136,7 @@ and the calibration trim) are not built yet, so every rule that follows
 from a case is held by the reason of an existing row of signoff/pending.
 
 Bit cell at its balance point
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With R low and WL low the schematic cell balances with both storage nodes
 at 0.5536 V. The figures below are what the cases are measured against.
@@ -65,7 +191,7 @@ pull-down carries the largest share of the static offset. The flip current
 and the static offset of a sample correlate by only 0.53.
 
 Cases
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +213,7 @@ Cases
        difference and counts as wrong.
      - ``pattern-*`` in tests/study.test (behavioural model of the
        schedules). The pattern bench is on signoff/pending under
-       puf8x8:spec:* and kaspuftiles:block:puf_array8x8.
+       puf8x8:spec:pattern and kaspuftiles:block:puf_array8x8.
    * - 2. Without the bench-only nulling source, a chip whose test
        column has no cell inside the code sweep gives no fit.
      - Low
@@ -110,7 +236,7 @@ Cases
        simulated before layout is held by kaspuftiles:cell:puf_skew.
 
 Case 1, the pattern schedule
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pattern bench is not built, so the case was worked through a
 behavioural model of the array (``tclsh bench/study/pattern_alias.tcl``).
@@ -128,7 +254,7 @@ for each 1 in its second-half word, and none for the 1s of its first-half
 word.
 
 Case 2, cells inside the sweep
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sweep spans codes -4 to +3 in units of 1.5 noise sigma, that is -6 to
 +4.5 noise sigma. A cell lies inside it with the chance
@@ -176,7 +302,7 @@ the count must be taken again from the extracted cell at every CI corner
 before puf_testcolumn is tiled.
 
 Case 3, the skew step
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The case estimates the shift of a load as the balance voltage times its
 share of the node capacitance. A constant current that balances an ideal
@@ -232,7 +358,7 @@ spreads by 11.2 aF against its 5.1 aF design value, so the sign of the step
 changes from cell to cell.
 
 Found while checking
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 These are not cases of the review, but they came out of the runs above.
 
@@ -260,7 +386,7 @@ These are not cases of the review, but they came out of the runs above.
        The study decks carry .option seed and draw their noise in Tcl.
 
 Running the studies
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 Each script writes its decks, logs and a figure file into build/study/tt
 (``-out`` moves it) and exits non-zero when a deck fails, a figure is
@@ -297,3 +423,84 @@ The run times are wall times on one core. None of these runs is part of
 CI. ``tclsh tests/study.test`` runs in about 2 s and covers the arithmetic,
 the parsing, the limits of each check and one short ngspice run of
 cell_point against tests/cases/study/point_tt.txt.
+
+Review of the revised plan
+--------------------------
+
+The third round is the section Review of the revised plan of the design
+review of the plan. It read the plan as revised after the bit cell was drawn
+and measured, and every finding was checked against the plan's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - A1. The trim converts its fitted current sigma with 1/g, but a
+       current at Q also acts through the common rise after R falls. A
+       correct cell then reads about 0.68 against the noise_sigma row's 0.7
+       to 1.3.
+     - High
+     - The conversion uses the decision's own weighting, found noise-free
+       from the flip charge of a short current pulse into Q at a set of
+       delays after R falls. The second round's fit of 0.68 stays as a test
+       of the 1/g form.
+     - Open, step 5
+   * - A2. With mismatch a cell's metastable point lies at its static
+       offset, so a check of v(q) = v(qb) within 1 mV rejects almost every
+       sample, and raw_ber, kept_alg3 and noise_sigma get no value.
+     - High
+     - The reference and the sizing come from the extracted bit cell at the
+       run's corner and sample, landed on its own metastable point as the
+       latch bench does, with the operating point within 0.1 mV of the
+       crossing.
+     - Open, step 4
+   * - A3. From the measured costs a point, the noise, eval and pattern
+       benches come to about 130 CPU minutes, or 65 minutes on two cores,
+       before the periphery.
+     - Medium
+     - eval runs one evaluation from a stored checkerboard and stops when
+       the last pair resolves. Each cell gets one differential noise source
+       on one NT grid. The pattern runs at the SRAM cycle that the
+       periphery reaches at each corner. The cost a point is measured again
+       on the array with its periphery and the budget is rebuilt from it.
+     - Open, steps 2 to 4
+   * - A4. With 9 cells a sample has no cell inside the sweep with a chance
+       of 6.1e-4, which fails 2.4 percent of CI runs, and the fixed seeds
+       make a failing draw fail every later run.
+     - High
+     - The test column holds 16 cells (2e-6 a sample).
+     - Open, step 5
+   * - A4. A cell count written into the structural check does not follow
+       the column to 16 cells and fails the correct layout.
+     - Medium
+     - The structural check reads its expected counts from the tiler's
+       record, never from a number in the check.
+     - Closed in step 2. ``make check-layout`` and the case
+       structure-record-mismatch in tests/structure.test.
+   * - A5. A one-pole integral leaves 1.27 percent outside a band from a
+       hundredth to a hundred times the pole, so the 1 percent band test
+       fails on the plan's own band.
+     - Medium
+     - The band runs from a thousandth to a hundred times the pole, which
+       leaves 0.70 percent outside. The upper end stays because the noise
+       above it is no longer shaped by the pole and takes no part in
+       regeneration.
+     - Open, step 4
+
+Review of the periphery and tiler plan
+--------------------------------------
+
+The findings of this round are listed here as they are worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by

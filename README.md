@@ -9,7 +9,7 @@ kaspuftiles is a library of hand-drawn Magic leaf cells for an SRAM PUF array on
 | puf_pair | The two cross-coupled pull-down NMOS of the latch with a dummy gate at each end of the diffusion, and a substrate tie | Q, QB, VSS | Drawn, clean in DRC and LVS |
 | puf_bitcell | The NOR-latch bit cell around puf_pair, with its own well and substrate ties | Q, QB, R, WL, BL, BLB, VDD, VSS | Drawn, clean in DRC and LVS |
 
-The periphery leaves, the tiler and the 8x8 array are later steps. signoff/pending lists every part that is not built yet, and docs/design.md describes the cells and the figures measured on them.
+The periphery leaves, the tiler and the 8x8 array are later steps. signoff/pending lists every part that is not built yet, and doc/design.md describes the cells and the figures measured on them.
 
 ## Building and testing
 
