@@ -156,6 +156,11 @@ test ratio-weak-q {a weaker Q side sets the cell ratio} {
 test ratio-weak-qb {a weaker QB side sets the cell ratio} {
     format %.3f [cellnet::ratio [cellnet::roles [cellnet::devices [readCase cell_weak_qb.spice]]] pulldown access]
 } 1.500
+test ratio-multiplier {a pull-down of two 0.25 um devices (m=2) counts as one of 0.5 um} {
+    set roles [cellnet::roles [cellnet::devices [readCase cell_multiplier.spice]]]
+    list [dict get [lindex [dict get $roles Q pulldown] 0] m] [format %.3f [cellnet::strength $roles Q pulldown]] \
+        [format %.3f [cellnet::ratio $roles pulldown access]]
+} {2.0 3.846 1.667}
 test roles-missing {a cell without an access device fails} -body {
     cellnet::roles [cellnet::devices [readCase cell_no_access.spice]]
 } -returnCodes error -result {side Q has no access device}
@@ -373,14 +378,47 @@ offset_to_noise = 3.742
 
 # Benches on the schematic
 puts "latch bench at tt and cell bench at ss_cold, on the schematic"
+array set benchRuns {}
 proc bench {script corner} {
-    set output [exec tclsh [file join $::root bench $script] -corner $corner -netlist schematic \
-        -dir [file join $::scratch $script.$corner] 2>@1]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    # Run each bench once, so the tests below share its figures and files
+    if {![info exists ::benchRuns($script.$corner)]} {
+        set output [exec tclsh [file join $::root bench $script] -corner $corner -netlist schematic \
+            -dir [file join $::scratch $script.$corner] 2>@1]
+        set figures [dict create]
+        foreach line [split $output \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+        }
+        set ::benchRuns($script.$corner) $figures
     }
-    return $figures
+    return $::benchRuns($script.$corner)
+}
+
+# Read a file that a bench run wrote
+proc runFile {script corner name} {
+    set handle [open [file join $::scratch $script.$corner $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc runColumns {script corner name count} {
+    spice::columns [file join $::scratch $script.$corner $name] $count
+}
+
+# List the printed figures that differ from their expected values
+# A tolerance of 0 asks for the same four digits that spice::report prints.
+proc differing {figures expected {tolerance 0}} {
+    set differences {}
+    foreach {name value} $expected {
+        set printed [dict get $figures $name]
+        if {$tolerance == 0} {
+            set same [expr {$printed eq [format %.4g $value]}]
+        } else {
+            set same [expr {abs($printed - $value) <= $tolerance * abs($value)}]
+        }
+        if {!$same} { lappend differences "$name = $printed, not [format %.4g $value]" }
+    }
+    return $differences
 }
 test latch-tt {tau from growth and from the pole agree, and so do both conductances} -body {
     set figures [bench latch.tcl tt]
@@ -394,5 +432,109 @@ test cell-ss-cold {both writes and the reads succeed at ss_cold} -body {
     list [dict get $figures write0_ok] [dict get $figures write1_ok] [dict get $figures read_ok] \
         [expr {[dict get $figures reset_high_mv] < 1}] [expr {[dict get $figures cell_ratio] >= 1.5}]
 } -result {1 1 1 1 1}
+
+# Printed figures against the files of the same runs
+puts "bench figures against their own runs"
+test latch-tt-offset {the offset matches the sweep and agrees with its hand units and noise ratios} -body {
+    set figures [bench latch.tcl tt]
+    set crossing [latch::crossing [runColumns latch.tcl tt sweep.txt 3]]
+    set noise [dict get $figures noise_mv]
+    concat [differing $figures [list offset_mv [expr {[dict get $crossing offset] * 1e3}]]] \
+        [differing $figures [list \
+            offset_mv [expr {[dict get $figures offset_hand_mv] * [dict get $figures offset_hand_units]}] \
+            offset_mv [expr {$noise * [dict get $figures offset_noise]}] \
+            offset_hand_mv [expr {$noise * [dict get $figures offset_to_noise]}]] 2e-3]
+} -result {}
+test latch-tt-hand {the hand figures follow from the run's own operating point} -body {
+    set figures [bench latch.tcl tt]
+    set runDevices [cellnet::devices [runFile latch.tcl tt cells.spice]]
+    set runPoints [latch::points [runFile latch.tcl tt meta.log] $runDevices]
+    set budget [offset::budget [cellnet::roles $runDevices] $runPoints [offset::coefficients $kit]]
+    set terms [dict get $budget terms]
+    differing $figures [list \
+        offset_hand_mv [expr {[offset::total $terms] * 1e3}] \
+        offset_hand_vt_mv [expr {[offset::total $terms vt] * 1e3}] \
+        offset_pair_mv [expr {[offset::total $terms vt pulldown] * 1e3}] \
+        pair_pelgrom_mv [expr {sqrt(2) * 3.9 / sqrt(0.5 * 0.13)}] \
+        g_hand_us [expr {[dict get $budget g] * 1e6}]]
+} -result {}
+test latch-tt-small-signal {level, g, tau and noise match the run's log, and C agrees with g tau and kT/C} -body {
+    set figures [bench latch.tcl tt]
+    set log [spice::figures [runFile latch.tcl tt meta.log] {level tau_ac noise tau_tran}]
+    set crossing [latch::crossing [runColumns latch.tcl tt sweep.txt 3]]
+    set kelvin [expr {[dict get [spice::corners] tt temp] + 273.15}]
+    set capacitance [expr {[dict get $figures c_ff] * 1e-15}]
+    concat [differing $figures [list \
+            level_v [dict get $log level] \
+            g_us [expr {2 * abs([dict get $crossing slope]) * 1e6}] \
+            tau_ps [expr {[dict get $log tau_tran] * 1e12}] \
+            tau_ac_ps [expr {[dict get $log tau_ac] * 1e12}] \
+            noise_mv [expr {[dict get $log noise] * 1e3}]]] \
+        [differing $figures [list c_ff [expr {[dict get $figures g_us] * [dict get $figures tau_ac_ps] * 1e-3}]] 0.01] \
+        [differing $figures [list noise_ktc_mv [expr {sqrt(1.380649e-23 * $kelvin / $capacitance) * 1e3}]] 2e-3]
+} -result {}
+test cell-ss-cold-ratio {the schematic gives a cell ratio of 0.5/0.3 and a pull-up ratio of 1} -body {
+    differing [bench cell.tcl ss_cold] [list cell_ratio [expr {0.5 / 0.3}] pullup_ratio 1.0]
+} -result {}
+test cell-ss-cold-reset {reset level, memory, resolution and rail follow from the reset waveforms} -body {
+    set figures [bench cell.tcl ss_cold]
+    set vdd [dict get [spice::corners] ss_cold vdd]
+    set edge [cellnet::number $cell::edge]
+    set fall [expr {[cellnet::number $cell::reset_start] + $edge + [cellnet::number $cell::reset_width]}]
+    set released [expr {$fall + $edge / 2}]
+    set highs {}
+    set residuals {}
+    set times {}
+    set rails {}
+    foreach state {1 0} {
+        set waves [runColumns cell.tcl ss_cold reset$state.txt 3]
+        lappend highs [spice::at $waves 1 $fall] [spice::at $waves 2 $fall]
+        lappend residuals [expr {[spice::at $waves 1 $released] - [spice::at $waves 2 $released]}]
+
+        # Time the split from R at half swing to 0.8 vdd
+        lappend times [expr {[spice::rise_time $waves 3 [expr {0.8 * $vdd}] $released] - $released}]
+        lassign [lrange [lindex $waves end] 1 2] q qb
+        lappend rails [expr {max($vdd - max($q, $qb), min($q, $qb))}]
+    }
+    differing $figures [list \
+        reset_high_mv [expr {[tcl::mathfunc::max {*}$highs] * 1e3}] \
+        reset_memory_uv [expr {([lindex $residuals 0] - [lindex $residuals 1]) / 2.0 * 1e6}] \
+        resolve_ns [expr {[tcl::mathfunc::max {*}$times] * 1e9}] \
+        rail_mv [expr {[tcl::mathfunc::max {*}$rails] * 1e3}]]
+} -result {}
+test cell-ss-cold-access {write time and read disturb follow from the access waveform} -body {
+    set figures [bench cell.tcl ss_cold]
+    set waves [runColumns cell.tcl ss_cold access.txt 4]
+    set edge [cellnet::number $cell::edge]
+    set pulse [cellnet::number $cell::pulse]
+    set slot [expr {$pulse + 4 * $edge + 0.5e-9}]
+
+    # Time each write from WL at half swing to the split crossing zero
+    set times {}
+    foreach step {2 4} column {4 3} {
+        set open [expr {$step * $slot + $edge / 2}]
+        lappend times [expr {[spice::rise_time $waves $column 0.0 $open] - $open}]
+    }
+
+    # Take the low node of each read while WL is open
+    set lows {}
+    foreach step {1 3 5} column {2 1 2} {
+        set open [expr {$step * $slot + $edge / 2}]
+        lappend lows [spice::peak $waves $column $open [expr {$open + 1.5 * $edge + $pulse}]]
+    }
+    differing $figures [list \
+        write_ps [expr {[tcl::mathfunc::max {*}$times] * 1e12}] \
+        read_disturb_mv [expr {[tcl::mathfunc::max {*}$lows] * 1e3}]]
+} -result {}
+test cell-ss-cold-margin {each write margin follows from its sweep, and the lesser one is reported} -body {
+    set figures [bench cell.tcl ss_cold]
+    set margins [lmap state {0 1} {
+        expr {[cell::flip_level [runColumns cell.tcl ss_cold margin$state.txt 1]] * 1e3}
+    }]
+    differing $figures [list \
+        write0_margin_mv [lindex $margins 0] \
+        write1_margin_mv [lindex $margins 1] \
+        write_margin_mv [tcl::mathfunc::min {*}$margins]]
+} -result {}
 
 cleanupTests
