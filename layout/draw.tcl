@@ -5,6 +5,12 @@ namespace eval kp {
     # shapes of each drawn cell: {layer l b r t tag}, in nm
     variable shapes [dict create]
     variable placements [dict create]
+    # ports of each drawn cell: {name layer x y}, in um
+    variable pins [dict create]
+    # abutment outline of each drawn cell: {x1 y1 x2 y2}, in um
+    variable outlines [dict create]
+    # subcells placed by kp::place_at: {child name x y orientation}, in um
+    variable instances [dict create]
     variable cell ""
     variable tag plain
 }
@@ -84,6 +90,11 @@ proc kp::cut {layer x y} {
 
 # Label a port on the given layer at a point
 proc kp::pin {name layer x y} {
+    variable pins
+    variable cell
+    nm $x
+    nm $y
+    dict lappend pins $cell [list $name $layer $x $y]
     set px [format %.3fum $x]
     set py [format %.3fum $y]
     box values $px $py $px $py
@@ -95,10 +106,22 @@ proc kp::pin {name layer x y} {
 proc kp::begin {name} {
     variable shapes
     variable placements
+    variable pins
+    variable outlines
+    variable instances
     variable cell $name
     dict set shapes $name {}
     dict set placements $name {}
+    dict set pins $name {}
+    dict set instances $name {}
+    dict unset outlines $name
     load $name -silent
+
+    # Clear subcells too, because a cell read back from disk keeps them
+    box values -10000um -10000um 10000um 10000um
+    select area
+    delete
+    select clear
     select top cell
     erase *
     property FIXED_BBOX {}
@@ -124,8 +147,54 @@ proc kp::place {child} {
     getcell $child child 0 0 parent 0 0
 }
 
+# Place a drawn subcell so that its outline's lower-left corner lands on (x, y)
+# Orientations: N, FX (mirrored in x), FY (mirrored in y), FXY (both).
+proc kp::place_at {child name x y orient} {
+    variable outlines
+    variable instances
+    variable cell
+    if {![dict exists $outlines $child]} {
+        error "cell $child has not been drawn"
+    }
+    lassign [dict get $outlines $child] x1 y1 x2 y2
+    switch -- $orient {
+        N   {set ox [expr {$x - $x1}]; set oy [expr {$y - $y1}]; set magic_orient 0}
+        FX  {set ox [expr {$x + $x2}]; set oy [expr {$y - $y1}]; set magic_orient h}
+        FY  {set ox [expr {$x - $x1}]; set oy [expr {$y + $y2}]; set magic_orient v}
+        FXY {set ox [expr {$x + $x2}]; set oy [expr {$y + $y2}]; set magic_orient 180}
+        default {error "orientation '$orient' is not one of N FX FY FXY"}
+    }
+    set ox [format %.3f $ox]
+    set oy [format %.3f $oy]
+    nm $ox
+    nm $oy
+    dict lappend instances $cell [list $child $name $ox $oy $orient]
+    select clear
+    box values ${ox}um ${oy}um ${ox}um ${oy}um
+    getcell $child $magic_orient child 0 0 parent ${ox}um ${oy}um
+    identify $name
+    select clear
+}
+
+# Map a point of a placed child into its parent, in um
+proc kp::map_point {placement px py} {
+    lassign $placement child name ox oy orient
+    switch -- $orient {
+        N   {list [expr {$ox + $px}] [expr {$oy + $py}]}
+        FX  {list [expr {$ox - $px}] [expr {$oy + $py}]}
+        FY  {list [expr {$ox + $px}] [expr {$oy - $py}]}
+        FXY {list [expr {$ox - $px}] [expr {$oy - $py}]}
+    }
+}
+
 # Set the abutment outline of the cell, in um
 proc kp::outline {x1 y1 x2 y2} {
+    variable outlines
+    variable cell
     foreach value [list $x1 $y1 $x2 $y2] { nm $value }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "outline $x1 $y1 $x2 $y2 of $cell is empty or reversed"
+    }
+    dict set outlines $cell [list $x1 $y1 $x2 $y2]
     property FIXED_BBOX [format "%.3fum %.3fum %.3fum %.3fum" $x1 $y1 $x2 $y2]
 }

@@ -35,6 +35,20 @@ namespace eval kp {
         NW.d     0.31  \
         NW.e     0.24  \
         pSD.j    0.33  \
+        Act.d    0.122 \
+        Gat.e    0.09  \
+        M1.e     0.22  \
+        M2.e     0.24  \
+        V1.b     0.22  \
+        NW.f     0.24  \
+        pSD.a    0.31  \
+        pSD.b    0.31  \
+        pSD.c    0.18  \
+        pSD.d    0.18  \
+        Cnt.g1   0.09  \
+        Cnt.g2   0.09  \
+        LU.a     20.0  \
+        LU.b     20.0  \
     ]
 
     # Minimum width rule of each paintable layer
