@@ -8,16 +8,18 @@ configure -verbose {pass error}
 # Magic reads this file on standard input, from the repository root
 set root [pwd]
 source [file join $root layout draw.tcl]
-source [file join $root layout puf_pair.tcl]
-source [file join $root layout puf_bitcell.tcl]
+foreach leaf {puf_pair puf_bitcell puf_column puf_rowdriver puf_tap puf_guard} {
+    source [file join $root layout $leaf.tcl]
+}
 drc off
 snap internal
 set scratch [makeDirectory layout_scratch]
 cd $scratch
 
 puts "layout.test: drawing the leaves"
-kp::draw_puf_pair
-kp::draw_puf_bitcell
+foreach leaf {puf_pair puf_bitcell puf_column puf_rowdriver puf_tap puf_guard} {
+    kp::draw_$leaf
+}
 
 # Rules
 test rule-known {a rule of the rules file is found} {
@@ -120,12 +122,79 @@ test crossover-broken {a crossover shape without its half-turn image is found} {
     shapes_with puf_pair {poly 500 1400 700 1500 crossover}
 } {{poly (crossover)}}
 
-# Build output
-test build-gds {the build writes both GDS files} -body {
+# Row frame of every row-pitch leaf, tier by tier for the column cell
+# Margins in nm from a tier's bottom edge (y -1500) and top edge (y 3980).
+proc frame_margins {cell tier} {
+    set shift [expr {$tier * 5480}]
+    set margins [dict create]
+    foreach shape [kp::flat_shapes $cell] {
+        lassign $shape layer l b r t
+        set b [expr {$b - $shift}]
+        set t [expr {$t - $shift}]
+        if {$t <= -1500 || $b >= 3980} continue
+        set low [expr {$b - -1500}]
+        set high [expr {3980 - $t}]
+        foreach {key value} [list $layer.bottom $low $layer.top $high] {
+            if {![dict exists $margins $key] || $value < [dict get $margins $key]} {
+                dict set margins $key $value
+            }
+        }
+    }
+    return $margins
+}
+
+# Breaches of the frame's clearances on the given edges, as {layer.edge margin}
+proc frame_breaches {cell tier edges} {
+    set limits [dict create bottom {ndiff 310 psd 240 m1 160} top {pdiff 310 nsd 240 m1 240}]
+    if {$cell eq "puf_column"} {
+        # The column cell's bottom edge meets the ring, whose Metal1 reaches it
+        dict set limits bottom {m1 240}
+    }
+    set margins [frame_margins $cell $tier]
+    set found {}
+    foreach edge $edges {
+        foreach {layer limit} [dict get $limits $edge] {
+            set key $layer.$edge
+            if {[dict exists $margins $key] && [dict get $margins $key] < $limit} {
+                lappend found [list $key [dict get $margins $key]]
+            }
+        }
+    }
+    return $found
+}
+
+# The tier boundary inside the column cell is no abutment edge
+foreach {cell tier edges} {puf_bitcell 0 {bottom top} puf_rowdriver 0 {bottom top} \
+        puf_tap 0 {bottom top} puf_column 0 bottom puf_column 1 top} {
+    test frame-$cell-$tier "$cell tier $tier keeps the row frame's clearances at its [join $edges { and }] edge" {
+        frame_breaches $cell $tier $edges
+    } {}
+}
+test frame-breach-bottom {N+ active 5 nm short of its bottom clearance is found} {
+    set saved [dict get $kp::shapes puf_tap]
+    dict lappend kp::shapes puf_tap {ndiff 400 -1195 800 -1000 plain}
+    set result [frame_breaches puf_tap 0 {bottom top}]
+    dict set kp::shapes puf_tap $saved
+    set result
+} {{ndiff.bottom 305}}
+test frame-breach-top {P+ active 5 nm short of its top clearance is found} {
+    set saved [dict get $kp::shapes puf_tap]
+    dict lappend kp::shapes puf_tap {pdiff 400 3000 800 3675 plain}
+    set result [frame_breaches puf_tap 0 {bottom top}]
+    dict set kp::shapes puf_tap $saved
+    set result
+} {{pdiff.top 305}}
+
+# Build output, into a folder of the test's own
+test build-gds {the build writes the GDS of every leaf and of the array} -body {
+    set ::env(KP_BUILD) [file join $scratch build]
     set out [exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
         [file join $root layout build.tcl] 2>@1]
-    list [file exists [file join $root build gds puf_pair.gds]] [file exists [file join $root build gds puf_bitcell.gds]]
-} -result {1 1}
+    unset ::env(KP_BUILD)
+    lmap cell {puf_pair puf_bitcell puf_column puf_rowdriver puf_tap puf_guard puf_array8x8} {
+        file size [file join $scratch build gds $cell.gds]
+    }
+} -match regexp -result {^([1-9][0-9]* ?){7}$}
 
 cd $root
 removeDirectory layout_scratch
