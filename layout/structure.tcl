@@ -11,14 +11,20 @@ namespace eval kp::structure {
     variable record_keys {kind pairs ring_segments pair_cell ring_cells}
 }
 
-# Read a record written by the tiler or the build
-proc kp::read_record {path} {
+# Text of a file, or an error with the given message when it is missing
+proc kp::text_of {path missing} {
     if {![file exists $path]} {
-        error "record $path is missing"
+        error $missing
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a record written by the tiler or the build
+proc kp::read_record {path} {
+    set text [text_of $path "record $path is missing"]
     set record [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -49,12 +55,7 @@ proc kp::read_record {path} {
 
 # Read a .mag file: the subcell uses and the rectangles of every layer
 proc kp::read_mag {path} {
-    if {![file exists $path]} {
-        error "Magic wrote no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text_of $path "Magic wrote no file $path"]
     set uses {}
     set rects [dict create]
     set labels {}
@@ -76,12 +77,7 @@ proc kp::read_mag {path} {
 
 # Devices of an extracted cell: {x y gate terminals}
 proc kp::read_devices {path} {
-    if {![file exists $path]} {
-        error "Magic wrote no extraction $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text_of $path "Magic wrote no extraction $path"]
     set devices {}
     foreach line [split $text \n] {
         if {![string match "device *" $line]} continue
@@ -111,9 +107,7 @@ proc kp::read_devices {path} {
 
 # Length of one extraction unit in um, from the scale line
 proc kp::ext_unit {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text_of $path "Magic wrote no extraction $path"]
     if {![regexp -line {^scale (\S+) (\S+) (\S+)$} $text -> resistance capacitance length]
             || ![string is double -strict $length]} {
         error "extraction $path has no scale line"

@@ -179,7 +179,7 @@ test frame-breach-bottom {N+ active 5 nm short of its bottom clearance is found}
 } {{ndiff.bottom 305}}
 test frame-breach-top {P+ active 5 nm short of its top clearance is found} {
     set saved [dict get $kp::shapes puf_tap]
-    dict lappend kp::shapes puf_tap {pdiff 400 3000 800 3675 plain}
+    dict set kp::shapes puf_tap [linsert $saved 0 {pdiff 400 3000 800 3675 plain}]
     set result [frame_breaches puf_tap 0 {bottom top}]
     dict set kp::shapes puf_tap $saved
     set result

@@ -120,6 +120,14 @@ kp::write_record [file join $garbled_base layout puf_pair.record] tests/structur
 
 puts "structure.test: running the check"
 
+# The tiler's record against a hand count: an inner width of 1.30 + 2.60 + 3 x 2.60
+# + 1.30 = 13.00 um takes 10 horizontal pieces a side, an inner height of
+# 10.96 + 2 x 5.48 = 21.92 um takes 8 vertical pieces a side, and 4 corners
+test structure-record-hand {the record of the two by three array agrees with a hand count} {
+    list [dict get $array_record pairs] [dict get $array_record ring_segments] \
+        [dict get $array_record width] [dict get $array_record height]
+} {6 40 14.600 23.520}
+
 # Clean layouts
 test structure-pair-pass {the drawn pair passes} {
     check $pair_base puf_pair
