@@ -491,10 +491,15 @@ and measured, and every finding was checked against the plan's own figures.
        regeneration.
      - Open, step 4
 
-Review of the periphery and tiler plan
---------------------------------------
+Review of the bit cell
+----------------------
 
-The findings of this round are listed here as they are worked.
+A draw of ten random mutants, each an operator swapped on one line of
+``bench/*.tcl``, layout/draw.tcl or layout/symmetry.tcl, was run against
+tests/all.tcl. Six were caught. The rows below are the four that were not.
+Each mutant is now a patch in tests/faults/mutants/, and tests/mutants.test
+applies it to a copy and requires the named test to fail there and to pass
+on a clean copy.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +509,102 @@ The findings of this round are listed here as they are worked.
      - Severity
      - Fix, or why there is none
      - Covered by
+   * - M1. bench/cell.tcl prints reset_memory_uv scaled by 1e-6 instead of
+       1e6, and no test reads the figure.
+     - Medium
+     - The figure is recomputed from the run's own reset waveforms and
+       compared to the printed four digits.
+     - cell-ss-cold-reset in tests/bench.test, reset_memory_uv.patch in
+       tests/mutants.test
+   * - M2. bench/cell.tcl takes the resolution threshold as 0.8 / vdd
+       instead of 0.8 vdd, which moves resolve_ns by under 2 percent at
+       ss_cold.
+     - Medium
+     - resolve_ns is recomputed from R at half swing to a split of 0.8 vdd
+       and compared exactly.
+     - cell-ss-cold-reset, resolve_threshold.patch
+   * - M3. bench/latch.tcl prints offset_hand_mv scaled by 1e-3 instead of
+       1e3. The row reads offset_hand_units, which stays right.
+     - Medium
+     - offset_hand_mv times offset_hand_units must equal offset_mv, and the
+       hand budget is recomputed from the run's operating point.
+     - latch-tt-offset and latch-tt-hand, offset_hand_mv.patch
+   * - M4. bench/cellnet.tcl takes w / m / l for w * m / l, which changes
+       nothing while every m is 1.
+     - Low
+     - A case with the pull-down drawn as w=0.25u m=2 must give the same
+       strength and cell ratio as the 0.5 um device.
+     - ratio-multiplier and tests/cases/bench/cell_multiplier.spice,
+       strength_multiplier.patch
+
+Review of the periphery and tiler plan
+--------------------------------------
+
+The plan of step 2 was changed before the periphery was drawn (doc/design.md,
+section Array). Taps sit at both ends of every row and of both tiers of the
+column-cell strip and fill the strip under the row drivers, none between
+columns. The column cell is two row pitches tall. The ring is abutted from
+three piece cells, and puf_tap and puf_guard, which hold no device, keep
+their lvs items open as tool rows. One review read the requirements, the
+plan and the change, and worked its cases by arithmetic on the coordinates
+and with scratch layouts run through the kit's DRC decks and Magic's
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - P1. Magic joins every substrate tie to one node named VSS, so a ring
+       whose Metal1 stops 0.11 um short of the rails, or a ring piece with
+       no contact, still extracts and matches in LVS. The array's LVS
+       cannot stand in for the wiring of the taps and the ring.
+     - High
+     - The structural check traces VDD and VSS through Metal1, Metal2 and
+       Via1 only, from the block's pins to the supply label of every placed
+       leaf, and fails on a ring piece without a substrate contact.
+     - ``make check-layout``, cases structure-ring-cut and
+       structure-ring-contact in tests/structure.test, and supply-* in
+       tests/structure_units.test
+   * - P2. The row frame limited only Metal1 and poly at the top and bottom
+       edges. N+ active 0.15 um above a bottom edge fails NW.d against the
+       NWell of the row below, and P+ active 0.15 um under a top edge fails
+       NW.c.
+     - Medium
+     - The frame now keeps N+ active 0.31 um and substrate-tie active
+       0.24 um above the bottom edge, and P+ active 0.31 um and well-tie
+       active 0.24 um below the top edge (doc/design.md, section Row
+       frame).
+     - drc of puf_array8x8 in ``signoff run signoff/puf8x8.toml``, which
+       holds every abutment of the frame
+   * - P3. signoff refuses lvs on a cell with no device, so the tool rows
+       of puf_tap and puf_guard can never be cleared, and a release cannot
+       be cut while they stand.
+     - Medium
+     - None yet. The rows stay open with their reason. Before the first
+       release either signoff serves a tie-only cell, or the two cells leave
+       the signed-off list and are judged only inside puf_array8x8 and by
+       the structural check.
+     - Open, step 7
+   * - P4. The expected ring count comes from the tiler's record, so a
+       tiler that skips a piece also records one fewer, and a count check
+       alone passes an open ring.
+     - Medium
+     - The ring is judged by its tie, not by its count. The check floods
+       the space outside the block through every gap in the substrate tie
+       and fails when it reaches a device, so a ring with a corner left out
+       fails whatever the record says.
+     - Cases structure-ring-corner and structure-ring-open in
+       tests/structure.test, and the fault guard_ring_removed, whose record
+       holds no segment
+   * - P5. The plan's premise that every array line is under 30 um is false
+       here. BL, BLB and R run 43.84 um through the rows and 10.96 um
+       through the column cell.
+     - Low
+     - The bound is restated as 55 um of Metal2 (about 24 ohms at the
+       extraction's 88 milliohms a square), still small against device
+       resistances of kilohms. The rc run at tt stays the check.
+     - Open, step 3 (the rc run of puf_array8x8 at tt)

@@ -8,8 +8,13 @@ kaspuftiles is a library of hand-drawn Magic leaf cells for an SRAM PUF array on
 |---|---|---|---|
 | puf_pair | The two cross-coupled pull-down NMOS of the latch with a dummy gate at each end of the diffusion, and a substrate tie | Q, QB, VSS | Drawn, clean in DRC and LVS |
 | puf_bitcell | The NOR-latch bit cell around puf_pair, with its own well and substrate ties | Q, QB, R, WL, BL, BLB, VDD, VSS | Drawn, clean in DRC and LVS |
+| puf_column | Bitline precharge and equaliser, write driver and the buffer from RST to the column's R line | BL, BLB, R, PRE_N, WE, D, RST, VDD, VSS | Drawn, clean in DRC and LVS |
+| puf_rowdriver | Buffer from a row select to its wordline | SEL, WL, VDD, VSS | Drawn, clean in DRC and LVS |
+| puf_tap | Well and substrate tap with the supply rails and a VDD strap | VDD, VSS | Drawn, clean in DRC; LVS open as a tool row (no device) |
+| puf_guard | Closed substrate-tie ring of corner, horizontal and vertical pieces | VSS | Drawn, clean in DRC; LVS open as a tool row (no device) |
+| puf_array8x8 | 8x8 array tiled by layout/tiler.tcl from layout/puf_array8x8.plan, 27.60 by 56.40 um | RST, SEL[0:7], PRE_N, WE, D[0:7], BL[0:7], BLB[0:7], VDD, VSS | Tiled, clean in DRC and LVS, specification rows open |
 
-The periphery leaves, the tiler and the 8x8 array are later steps. signoff/pending lists every part that is not built yet, and doc/design.md describes the cells and the figures measured on them.
+signoff/pending lists every part that is not built or not signed off yet, and doc/design.md describes the cells, the array and the figures measured on them.
 
 ## Building and testing
 
@@ -18,7 +23,7 @@ On a fresh machine you build and test the library from the repository root with 
     make
     make test
 
-`make` runs Magic in batch on the layout sources and writes the GDS of every listed cell to build/gds/. `make test` runs the tests and then `signoff run signoff/puf8x8.toml`, and it fails when either fails. `make clean` removes build/. Nothing under build/ is committed.
+`make` runs Magic in batch on the layout sources. It draws every leaf, tiles puf_array8x8, and writes the GDS of every cell to build/gds/, the tiler's records to build/layout/ and the array's netlist to build/spice/. `make test` runs the tests, then `make check-layout` (the project's guard ring, dummy and supply check), then `signoff run signoff/puf8x8.toml`, and it fails when any of them fails. `make schematic` copies the tiler's netlist over the committed schematic/puf_array8x8.spice, which a test holds equal to a fresh build. `make clean` removes build/. Nothing under build/ is committed.
 
 The Makefile finds the kit under `PDK_ROOT` (default /opt/pdk) and always sets `PDK` to ihp-sg13g2, because the library is drawn for that kit alone. The kit's ngspice start-up file reads `PDK` too, so set `PDK=ihp-sg13g2` before you run a deck by hand.
 

@@ -82,7 +82,108 @@ A tapless bit cell therefore needs the row-cell route with puf_tap. That variant
 
 ### Area
 
-The bit cell's bounding box is 14.248 um2, against the 10 um2 of the stretch row cell_area, which is missed. About 1.2 um2 of it is the raise of the PMOS strip that cancels the decision bias. The pair is 5.088 um2 with its substrate tie. The array's area per bit is reported once the tiler exists.
+The bit cell's bounding box is 14.248 um2, against the 10 um2 of the stretch row cell_area, which is missed. About 1.2 um2 of it is the raise of the PMOS strip that cancels the decision bias. The pair is 5.088 um2 with its substrate tie. The array's area per bit, 24.3 um2 with its periphery and ring, is given under Array.
+
+## Periphery
+
+The periphery leaves are drawn with the same library as the bit cell and carry their own ties. Each passes drc, lvs and pex alone in `signoff run signoff/puf8x8.toml`, except the lvs of the two tie-only leaves (see Sign-off).
+
+| Cell | Devices, W/L in um | Ports |
+|---|---|---|
+| puf_rowdriver | Inverter 0.65/0.65 (NMOS/PMOS), wordline inverter 1.3/3.32 in two fingers each | SEL, WL, VDD, VSS |
+| puf_column | Precharge PMOS to BL and BLB and equaliser, 1.1 each, gate PRE_N. Write stacks BL to VSS through D-bar and WE, BLB to VSS through D and WE, four NMOS of 0.58. D inverter 0.41/0.41. RST buffer 0.76/1.66, then 2.52/1.1 onto R | BL, BLB, R, PRE_N, WE, D, RST, VDD, VSS |
+| puf_tap | No device. Substrate tie under the VSS rail, well tie under the VDD rail, and a Metal2 VDD strap (x 0.50 to 0.80) with a via onto the rail | VDD, VSS |
+| puf_guard | No device. A closed ring of the three pieces puf_guard_corner (0.80 by 0.80 um), puf_guard_h (1.30 um long) and puf_guard_v (2.74 um long), 0.80 um thick, around an empty 2.60 by 5.48 um area | VSS |
+
+The row driver is 2.60 um wide and one row pitch tall. The column cell is 2.60 by 10.96 um, two row pitches, with the rails of the row frame in each tier. Its horizontal Metal1 lines are RST (y -1.26 to -1.10), WE (5.10 to 5.26) and PRE_N (7.12 to 7.28) in the cell's own frame, and D is a Metal2 stub at (0.535, 4.92). A write is made by pulling one bitline low: D = 1 pulls BLB low and writes v(Q) > v(QB).
+
+### Driver sizing
+
+Each driver is sized against the load it sees in the tiled array. The loads come from Magic extractions of eight tiled bit cells and from the gate charge of the kit's sg13_lv devices over a full swing (the op-point Cgg probe leaves the overlap capacitance out and reads about a quarter of it). The device currents come from short ngspice runs of single devices with cornerMOSlv. Each hand figure was checked by a transient of the extracted leaf driving the same load. These runs were made in scratch folders and are not part of CI. The pattern bench of the next step checks them on the extracted array.
+
+| Line | Load | Hand figure, tt / ss_cold | Simulated, tt / ss_cold |
+|---|---|---|---|
+| WL rise, 10 to 90 percent | 16 access gates 8.2 fF, wiring 6.3 fF, driver drains 2.7 fF, 17.2 fF in all | 34 / 48 ps (17.2 fF x 0.8 VDD over 478 / 303 uA of the 3.32 um PMOS) | 51 / 68 ps |
+| WL fall, 90 to 10 percent | the same | 42 / 62 ps (392 / 233 uA of the 1.3 um NMOS) | 70 / 102 ps |
+| Bitline restore from a 0.2 V split to 5 mV | 19 fF (wiring 13.6 fF, 8 access drains 2.3 fF, the cell's own 3.1 fF) | 125 / 156 ps (3.7 times 1.8 / 2.2 kOhm x 19 fF) | 79 / 103 ps |
+| Bitline restore from 0 V | the same | 207 / 276 ps | 208 / 269 ps |
+| Write, cell node against the two-PMOS stack | driver 2.7 / 3.4 kOhm and access 3.2 / 4.3 kOhm against a stack of 34 / 58 kOhm | Q held at 0.177 / 0.127 V, ratio 0.17 / 0.13, trip point 0.580 / 0.521 V | |
+| Write, bitline fall to 0.1 VDD | 19 fF | 239 / 384 ps (0.8 of 107 / 60 uA of the stack) | 260 / 401 ps |
+| R fall, 90 to 10 percent | 8 cells of 4 gates 14.1 / 13.3 fF, wiring 18.0 fF, drains and own wiring 5.4 fF, 37.5 / 36.7 fF in all | 51 / 77 ps (887 / 518 uA of the 2.52 um NMOS) | 53 / 78 ps |
+
+The simulated wordline edges are slower than the step figures because the internal node of the row driver carries 7.5 fF, and its 0.65 um PMOS pulls it up in about 105 ps at ss_cold. Every edge fits a read cycle of about 1 ns at ss_cold.
+
+Note that the bitline which is not pulled low floats during a write, and the cell discharges it through its own access device. WE must therefore be asserted at least 0.2 ns before the wordline rises. With that lead the cell flips 98 ps (tt) and 271 ps (ss_cold) after WL rises. Raised together, the write fails at ss_cold. The pattern bench must keep this order.
+
+R falls in 53 ps at tt, about one regeneration time constant (54 ps) and 1.3 times the 40 ps that the cell benches used (a 50 ps linear edge). At ss_cold it falls in 0.23 tau. A faster fall at tt needs more PMOS width in the RST input stage than the lower NWell band of the column cell holds. The eval bench of step 3 measures the cycle with this edge in place.
+
+## Array
+
+### Floorplan
+
+puf_array8x8 is tiled by layout/tiler.tcl from the plan layout/puf_array8x8.plan. From left to right, every row holds a tap, the row driver, eight bit cells and a mirrored tap. The column cells sit under the columns, and the two tiers of the column-cell strip hold taps at both ends and under the row driver. The guard ring closes around everything. Odd columns, bit cells and column cells alike, are mirrored in x. Rows are stacked at the bit cell's pitch of 5.48 um in one orientation.
+
+| Item | Value |
+|---|---|
+| Outline | 27.60 by 56.40 um, 1556.6 um2 |
+| Area per bit | 24.3 um2 |
+| Bit cell alone | 14.248 um2 |
+| Kit SRAM macro, 1024x64 (RM_IHPSG13_1P_1024x64, from its LEF outline) | 4.0 um2 per bit |
+| Kit SRAM macro, 64x64 (RM_IHPSG13_1P_64x64, from its LEF outline) | 12.3 um2 per bit |
+| Ring pieces | 84 (4 corners, 2 x 20 horizontal, 2 x 20 vertical) |
+| Matched pairs | 64 |
+| Devices (Magic's extraction, before parallel fingers are merged) | 936 |
+
+The periphery and the ring take 41 percent of the block, which is why the 8x8 array is larger per bit than either macro. The kit's macros are peers for area only and none of their cells is used.
+
+Taps sit at both ends of every row and at both ends of both strip tiers. None sits between the data columns or between the column cells. Every leaf with devices carries its own ties, so every diffusion lies within the latch-up distances without taps inside the array, and a tap between column cells would break the 2.60 um pitch that they share with the bit cells. This departs from the plan's text, which places taps between the column cells. The change was reviewed before it was built (doc/design_review.rst, fourth round).
+
+### Row frame
+
+Every row-pitch leaf and each tier of the column cell shares one frame, so neighbours join by abutment. Coordinates are in the bit cell's frame, whose outline runs from y -1.50 to 3.98.
+
+| Shape | Layer | y (um) |
+|---|---|---|
+| VSS rail, substrate tie under it | Metal1 | 0.00 to 0.30 |
+| VDD rail, well tie under it | Metal1 | 3.44 to 3.74 |
+| NWell band | NWell | 1.70 to 3.98 |
+| WL (bit cell both sides, row driver right side) | Metal1 | -1.34 to -1.18 |
+| BL, R, BLB column lines (bit cell and column cell) | Metal2 | full height, x -1.165 to -0.965, -0.10 to 0.10, 0.965 to 1.165 |
+
+Every other shape keeps half a spacing from the side edges. Towards the bottom edge of a row-pitch leaf, Metal1 keeps 0.16 um, N+ active 0.31 um and substrate-tie active 0.24 um clear, and towards its top edge Metal1 keeps 0.24 um, P+ active 0.31 um and well-tie active 0.24 um clear, so that the NWell of the row below or the ring's Metal1 above can meet the edge. The column cell keeps the top clearances at its top edge, and Metal1 0.24 um clear of its bottom edge, which meets the ring. The frame-* cases of tests/layout.test hold every leaf to these clearances. The VDD rail of a tap stops 0.25 um short of its outer side, where the ring's Metal1 reaches the block. The first tap under the row driver is therefore turned round, so that its VDD rail meets the end tap and the second meets the column cells.
+
+VSS is joined by the ring's Metal1, which meets the VSS rail of every end tap. VDD is joined by the Metal2 straps of the end taps. Note that Magic's GDS output grows the pSD of abutting ties across the 0.18 um gap between cells, which merges them, so the block's GDS must be written by Magic.
+
+### Pins and labels
+
+The tiler labels every pin of the pin table on metal in the top cell, on a copy of the leaf's own shape, because a label of the top cell attaches only to paint of the top cell.
+
+| Pin | Placed on |
+|---|---|
+| SEL[r] | Metal2 input pad of the row driver of row r |
+| D[c], BL[c], BLB[c] | Metal2 pins of the column cell of column c |
+| RST, PRE_N, WE | Metal1 lines of column cell 0, shared by every column |
+| VDD, VSS | Metal1 rails of the left tap of row 0 |
+| q_R_C, qb_R_C | Metal1 storage rails of the bit cell in row R and column C (labels, not ports) |
+
+The same plan writes the block's netlist, schematic/puf_array8x8.spice, whose first line names its generator. Internal nets are wl_r and r_c. tests/tiler.test holds the committed netlist equal to a fresh one, so after a change of the tiler or of a leaf's ports you run `make schematic` and commit the result.
+
+### Plans
+
+A plan is a file of keys and values: name, rows, columns, test_columns and leaves (the cell that fills each role). The tiler stops with a message on a row or column count that is not a whole number from 1 to 64, a test column outside the columns or listed twice, an unknown key, role or leaf, or leaf sizes that do not add up to whole ring pieces. A plan with a test column stops because puf_skew is not drawn yet. The tiler accepts a row driver of one or two tap widths.
+
+### Structural check
+
+`make check-layout` judges the built layouts of puf_pair and puf_array8x8 in Magic, one Magic run a cell, against the record that the build wrote for each (build/layout/CELL.record). The tiler's record holds the pairs and ring pieces that it placed and the names of the pair and ring cells. The check fails when:
+
+- the record or the GDS is missing or does not parse, the GDS holds no such cell, or a cell of its hierarchy is empty;
+- the count of puf_pair instances differs from the record;
+- the leftmost or rightmost device of the extracted puf_pair is not a dummy (gate tied to its own diffusion), the pair does not hold exactly two active devices, or an end dummy shares no diffusion with the pair;
+- the count of ring pieces differs from the record, or a ring piece holds no substrate contact;
+- the space outside the block, flooded through every gap in the substrate-tie layers of the flattened block, reaches a device of its extraction;
+- a VDD or VSS label of any placed leaf is not joined to the block's own pin through Metal1, Metal2 and Via1 alone, or VDD and VSS are joined.
+
+Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. tests/structure.test draws a two-by-three array and faulty variants of it and of the pair, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
 
 ## Cell characterisation
 
@@ -154,11 +255,20 @@ signoff/puf8x8.toml adds rows of the project's own that hold the bit cell to the
 | offset_over_noise | latch.offset_noise (offset over its own .noise sigma) | sigma at least 5 | 40 | tt |
 | offset_against_hand | latch.offset_hand_units (offset over the sample's hand figure) | sigma 0.7 to 1.4 | 40 | tt |
 
-The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) puts the PMOS strip back at its rule minimum, and sign-off catches it through decision_bias with -258 nA at ff_hot and -65 to -258 nA over the three corners.
+The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) puts the PMOS strip back at its rule minimum, and sign-off catches it through decision_bias with -244.3 nA at ff_hot and -61.9 to -244.3 nA over the three corners (the whole `signoff run signoff/puf8x8.toml` of commit 6634e70). The patch leaves the well tie and the outline of the cell in place, so that the faulty bit cell still tiles into the array. An earlier form that moved the well tie down as well made a shorter cell, which the tiler refused, and that build failure is no catch.
 
 ## Sign-off
 
-`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN. drc, lvs and pex pass for puf_pair and puf_bitcell, the project rows above pass, the planted fault is caught, and every row of the specification is open under signoff/pending because its bench (eval, pair, noise, trim, pattern) is a later step. The stretch row cell_area is printed as missed.
+`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit 6634e70, 51 s wall). These items pass:
+
+- drc, lvs and pex of puf_pair, puf_bitcell, puf_column, puf_rowdriver and puf_array8x8, where lvs of the array matches 920 devices and 37 ports with sizes;
+- drc and pex of puf_tap and puf_guard;
+- the project rows of the bit cell;
+- both planted faults (pmos_strip_lowered through decision_bias, guard_ring_removed through `make check-layout`, which printed "no closed substrate-tie ring").
+
+The lvs items of puf_tap and puf_guard are open as 'tool:' rows of signoff/pending, because signoff refuses lvs on a cell whose schematic holds no device. The lvs of puf_array8x8, with every tap and ring piece in place, and the structural check stand in for them. Every row of the specification is open under signoff/pending because its bench (eval, pair, noise, trim, pattern) is a later step. The stretch row cell_area is printed as missed.
+
+The pending list names every open specification row on its own, so a project row that regresses fails CI. A copy of commit 10f883a with tests/faults/pmos_strip_lowered.patch applied was run through the whole sign-off beside the lock. lock passed, decision_bias failed at ff_hot with -258.1 nA, no pending row covered it, and the run ended in SIGNOFF FAIL with exit status 1. Its faults check failed as well, because the same patch could not be applied a second time.
 
 ## Run times
 
