@@ -272,22 +272,27 @@ The pending list names every open specification row on its own, so a project row
 
 ## Run times
 
-Every time below was measured on this machine (8 cores) unless it names 2 cores.
+Every time below was measured on this machine (8 cores) unless it names 2 cores. CPU is user time.
 
 | Run | Wall | CPU |
 |---|---|---|
-| `make` (both leaves) | 0.3 s | 0.3 s |
-| `signoff run signoff/puf8x8.toml --only drc,lvs,pex` | 8.5 s | 15 s |
+| `make` (six leaves and puf_array8x8) | 0.9 s | 0.8 s |
+| drc of puf_array8x8 alone (`signoff run --only drc` on a configuration of the array) | 6.9 s | 16.7 s |
+| lvs of all seven cells (`signoff run signoff/puf8x8.toml --only lvs`) | 2.2 s | 4.1 s |
+| pex of all seven cells (`--only pex`) | 2.1 s | 4.7 s |
+| `make check-layout` (puf_pair 0.4 s, puf_array8x8 8.0 s) | 8.4 s | 8.2 s |
 | cell bench, one corner | 4.5 s | 4.8 s |
 | latch bench, one corner | 1.9 s | 2.3 s |
 | bias bench, one corner | 21 to 24 s | 21 to 24 s |
 | latch bench, 40 samples on 4 cores | 10 s | 33 s |
 | cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
 | bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
-| Fault pmos_strip_lowered (rebuild and the bias bench at three corners) | 37 s | 2.2 min |
-| `tclsh tests/all.tcl` on 2 cores | 68 s | 66 s |
-| tests/bias_sim.test (three bisections) on 2 cores | 57 s | 56 s |
-| Whole `signoff run signoff/puf8x8.toml` | 46 s | 2.9 min |
-| `bash .ci/run` on 2 cores (taskset), fresh clone, empty HOME | 2.9 min | 3.9 min |
+| Faults pmos_strip_lowered and guard_ring_removed, within the whole run | 27 s | |
+| Whole `signoff run signoff/puf8x8.toml` | 51 s | 3.2 min |
+| `tclsh tests/all.tcl` on 2 cores, inside CI | 91 s | |
+| tests/bias_sim.test (three bisections) on 2 cores | 63 s | |
+| tests/mutants.test on 2 cores | 9.8 s | |
+| tests/structure.test on 2 cores | 7.3 s | |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit 6634e70 beside a read-only copy of shared/, empty HOME | 3.9 min | 4.8 min |
 
-The CI total is 3.9 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and the fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
+The sign-off's drc, lvs and pex of the array add about 10 s of wall time and 25 s of CPU to every run, and the structural check 8 s. The CI total is 4.8 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and their fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
