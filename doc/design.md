@@ -136,7 +136,7 @@ puf_array8x8 is tiled by layout/tiler.tcl from the plan layout/puf_array8x8.plan
 
 The periphery and the ring take 41 percent of the block, which is why the 8x8 array is larger per bit than either macro. The kit's macros are peers for area only and none of their cells is used.
 
-Taps sit at both ends of every row and at both ends of both strip tiers. None sits between the data columns or between the column cells. Every leaf with devices carries its own ties, so every diffusion lies within the latch-up distances without taps inside the array, and a tap between column cells would break the 2.60 um pitch that they share with the bit cells. This departs from the plan's text, which places taps between the column cells. The change was reviewed before it was built (doc/design_review.rst, fourth round).
+Taps sit at both ends of every row and at both ends of both strip tiers. None sits between the data columns or between the column cells. Every leaf with devices carries its own ties, so every diffusion lies within the latch-up distances without taps inside the array, and a tap between column cells would break the 2.60 um pitch that they share with the bit cells. This departs from the plan's text, which places taps between the column cells. The change was reviewed while the leaves were being drawn, and its findings were worked before the array was signed off (doc/design_review.rst, fourth round).
 
 ### Row frame
 
