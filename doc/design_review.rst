@@ -546,9 +546,10 @@ column-cell strip and fill the strip under the row drivers, none between
 columns. The column cell is two row pitches tall. The ring is abutted from
 three piece cells, and puf_tap and puf_guard, which hold no device, keep
 their lvs items open as tool rows. One review read the requirements, the
-plan and the change, and worked its cases by arithmetic on the coordinates
-and with scratch layouts run through the kit's DRC decks and Magic's
-extraction.
+plan and the change while the leaves were being drawn, and worked its cases
+by arithmetic on the coordinates and with scratch layouts run through the
+kit's DRC decks and Magic's extraction. Its findings were worked before the
+array was signed off.
 
 .. list-table::
    :header-rows: 1
