@@ -287,12 +287,12 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | latch bench, 40 samples on 4 cores | 10 s | 33 s |
 | cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
 | bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
-| Faults pmos_strip_lowered and guard_ring_removed, within the whole run | 27 s | |
+| Faults pmos_strip_lowered and guard_ring_removed, within the whole run | 27 s (76 s on 2 cores, inside CI) | |
 | Whole `signoff run signoff/puf8x8.toml` | 51 s | 3.2 min |
-| `tclsh tests/all.tcl` on 2 cores, inside CI | 91 s | |
+| `tclsh tests/all.tcl` on 2 cores, inside CI | 100 s | |
 | tests/bias_sim.test (three bisections) on 2 cores | 63 s | |
-| tests/mutants.test on 2 cores | 9.8 s | |
-| tests/structure.test on 2 cores | 7.3 s | |
-| `bash .ci/run` on 2 cores (taskset), fresh clone of commit 6634e70 beside a read-only copy of shared/, empty HOME | 3.9 min | 4.8 min |
+| tests/mutants.test on 2 cores | 14.7 s | |
+| tests/structure.test on 2 cores | 10.3 s | |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit c758514 beside a read-only copy of shared/, empty HOME | 4.5 min | 5.7 min |
 
-The sign-off's drc, lvs and pex of the array add about 10 s of wall time and 25 s of CPU to every run, and the structural check 8 s. The CI total is 4.8 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and their fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
+The sign-off's drc, lvs and pex of the array add about 10 s of wall time and 25 s of CPU to every run, and the structural check 8 s. The CI total is 5.7 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and their fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
