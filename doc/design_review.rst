@@ -580,7 +580,8 @@ array was signed off.
        active 0.24 um below the top edge (doc/design.md, section Row
        frame).
      - drc of puf_array8x8 in ``signoff run signoff/puf8x8.toml``, which
-       holds every abutment of the frame
+       holds every abutment of the frame, and the frame-* cases of
+       tests/layout.test, which hold every leaf to the clearances
    * - P3. signoff refuses lvs on a cell with no device, so the tool rows
        of puf_tap and puf_guard can never be cleared, and a release cannot
        be cut while they stand.
