@@ -15,20 +15,46 @@ NETLISTS = $(BLOCKS:%=build/spice/%.spice)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
+# Sources of every Magic run of the build
+DRAWING = layout/build.tcl layout/draw.tcl layout/rules.tcl layout/symmetry.tcl layout/record.tcl $(MAGICRC)
+
+# Leaves that a leaf places, drawn ahead of it in its own run
+PLACES_puf_bitcell = puf_pair
+
+# Leaf schematics that the tiler reads for the block netlist
+# The block's own committed netlist is left out, because `make schematic` writes it.
+SCHEMATICS = $(filter-out $(BLOCKS:%=schematic/%.spice),$(wildcard schematic/*.spice))
+
 .PHONY: all test check-layout schematic clean
 
-all: $(GDS)
+all: $(GDS) $(RECORDS) $(NETLISTS)
 
-# Draw every leaf and tile every block in one Magic run
-# Magic exits 0 after a Tcl error in its start script, so stale files are removed first
-# and every output must exist afterwards.
-$(GDS) $(RECORDS) $(NETLISTS) &: layout/build.tcl $(wildcard layout/*.tcl layout/*.plan schematic/*.spice) $(MAGICRC)
-	@mkdir -p build/gds
-	@rm -f $(GDS) $(RECORDS) $(NETLISTS)
-	$(MAGIC) layout/build.tcl </dev/null
-	@for file in $(GDS) $(RECORDS) $(NETLISTS); do \
-	  test -s $$file || { echo "make: layout/build.tcl did not write $$file" >&2; exit 1; }; \
-	done
+# Fail unless every listed output exists and is not empty
+# Magic exits 0 after a Tcl error in its start script, so the files are the verdict.
+define check_outputs
+@for file in $(1); do \
+  test -s $$file || { echo "make: layout/build.tcl did not write $$file" >&2; exit 1; }; \
+done
+endef
+
+# Draw one leaf, after the leaves it places, and write only its own GDS and record
+# Every run saves its .mag files in a folder of its own, so that parallel runs never share one.
+build/gds/%.gds build/layout/%.record: layout/%.tcl $(DRAWING)
+	@mkdir -p build/gds build/layout
+	@rm -rf build/gds/$*.gds build/layout/$*.record build/mag/$*
+	KP_CELLS="$(strip $(PLACES_$*) $*)" KP_BLOCKS= KP_WRITE=$* KP_MAG=build/mag/$* $(MAGIC) layout/build.tcl </dev/null
+	$(call check_outputs,build/gds/$*.gds build/layout/$*.record)
+
+build/gds/puf_bitcell.gds build/layout/puf_bitcell.record: $(PLACES_puf_bitcell:%=layout/%.tcl)
+
+# Draw every leaf in memory and tile the block, writing only the block's own files
+# The leaves' GDS files are left alone, so their times stay those of their own runs.
+build/gds/puf_array8x8.gds build/layout/puf_array8x8.record build/spice/puf_array8x8.spice &: \
+		layout/puf_array8x8.plan layout/tiler.tcl $(CELLS:%=layout/%.tcl) $(SCHEMATICS) $(DRAWING)
+	@mkdir -p build/gds build/layout build/spice
+	@rm -rf build/gds/puf_array8x8.gds build/layout/puf_array8x8.record build/spice/puf_array8x8.spice build/mag/puf_array8x8
+	KP_CELLS="$(CELLS)" KP_BLOCKS=puf_array8x8 KP_WRITE=puf_array8x8 KP_MAG=build/mag/puf_array8x8 $(MAGIC) layout/build.tcl </dev/null
+	$(call check_outputs,build/gds/puf_array8x8.gds build/layout/puf_array8x8.record build/spice/puf_array8x8.spice)
 
 # Copy the tiler's netlists over the committed ones
 schematic: $(NETLISTS)

@@ -178,6 +178,21 @@ echo fig swept 1"]
     flip_level [spice::columns $data 1]
 }
 
+# Read current of a cell holding 0, wordline and both bitlines at vdd
+proc cell::read_current {run} {
+    set vdd [dict get $run vdd]
+    set deck [spice::deck $run current "read current" "[testbench "VR r 0 0
+VWL wl 0 {vdd}
+VBL bl 0 {vdd}
+VBLB blb 0 {vdd}"]
+.nodeset v(q)=0 v(qb)=$vdd" "op
+echo fig current \$&i(vbl)
+echo fig q \$&v(q)"]
+    set figures [spice::figures [spice::run $run $deck] {current q}]
+    if {[dict get $figures q] > $vdd / 2} { error "the cell lost its 0 in the read" }
+    return [expr {-[dict get $figures current]}]
+}
+
 proc cell::main {argv} {
     variable skew_v
     set run [spice::setup $argv]
@@ -212,6 +227,7 @@ proc cell::main {argv} {
     # Write, read and find the write margins
     set access [access $run]
     set margins [list [margin $run 0] [margin $run 1]]
+    set current [read_current $run]
 
     # Report
     spice::report cell_ratio [cellnet::ratio $roles pulldown access]
@@ -230,6 +246,7 @@ proc cell::main {argv} {
     spice::report write1_margin_mv [expr {[lindex $margins 1] * 1e3}]
     spice::report write_margin_mv [expr {[tcl::mathfunc::min {*}$margins] * 1e3}]
     spice::report read_disturb_mv [expr {[worst [dict get $access lows]] * 1e3}]
+    spice::report read_current_ua [expr {$current * 1e6}] %.2f
 }
 
 if {[info script] eq $::argv0} {

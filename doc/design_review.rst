@@ -238,8 +238,11 @@ Cases
 Case 1, the pattern schedule
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pattern bench is not built, so the case was worked through a
-behavioural model of the array (``tclsh bench/study/pattern_alias.tcl``).
+The pattern bench was not built, so the case was worked through a
+behavioural model of the array, then bench/study/pattern_alias.tcl. The
+model now sits beside the bench as bench/pattern_alias.tcl, and
+``tclsh bench/pattern_alias.tcl -schedule review`` runs the schedule of the
+rule above again.
 A read counts a bit as wrong when the raised rows disagree on it. The plan's
 16-cycle checkerboard reads 0 errors with select 2 also raising row 4, and
 with select 4 also raising row 2. The schedule of the rule above reads 6
@@ -415,7 +418,8 @@ skew_noise needs the figures of skew_step.
    * - ``tclsh bench/study/trim_coverage.tcl -flip build/study/tt/flip.txt -reference sigma_fit``
      - printed figures
      - 0.1
-   * - ``tclsh bench/study/pattern_alias.tcl``
+   * - ``tclsh bench/study/pattern_alias.tcl`` (now
+       ``tclsh bench/pattern_alias.tcl -schedule review``)
      - printed figures
      - 0.1
 

@@ -15,9 +15,9 @@ namespace eval kp::tiler {
     variable plan_keys {name rows columns test_columns leaves}
     # Largest row or column count the tiler accepts
     variable max_size 64
-    # Cell of the matched pair, counted by the structural check
-    variable pair_cell puf_pair
 }
+
+source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 # Read a plan file into a dict, comments and blank lines dropped
 proc kp::read_plan {path} {
@@ -237,28 +237,6 @@ proc kp::floorplan {plan} {
     dict create width [expr {$right + $ring}] height [expr {$top + $ring}] placements $placements
 }
 
-# Matched pairs inside a drawn cell, counted through its subcells
-proc kp::count_pairs {cell} {
-    variable placements
-    variable instances
-    set pair $::kp::tiler::pair_cell
-    if {$cell eq $pair} {
-        return 1
-    }
-    set count 0
-    if {[dict exists $placements $cell]} {
-        foreach child [dict get $placements $cell] {
-            incr count [count_pairs $child]
-        }
-    }
-    if {[dict exists $instances $cell]} {
-        foreach placement [dict get $instances $cell] {
-            incr count [count_pairs [lindex $placement 0]]
-        }
-    }
-    return $count
-}
-
 # Shape of a leaf on a layer that holds a point, {l b r t} in um
 proc kp::shape_at {cell layer x y} {
     set xn [expr {round($x * 1000)}]
@@ -352,19 +330,9 @@ proc kp::tile {plan} {
     outline 0 0 [format %.3f [dict get $plan_layout width]] [format %.3f [dict get $plan_layout height]]
 
     dict create kind block pairs [count_pairs $name] ring_segments $segments \
-        pair_cell $::kp::tiler::pair_cell ring_cells $ring_cells \
+        pair_cell $::kp::record::pair_cell ring_cells $ring_cells \
         width [format %.3f [dict get $plan_layout width]] \
         height [format %.3f [dict get $plan_layout height]]
-}
-
-# Write a record of what was placed, one key and value a line
-proc kp::write_record {path generator record} {
-    set channel [open $path w]
-    puts $channel "# [file tail [file rootname $path]] record, written by $generator"
-    dict for {key value} $record {
-        puts $channel [list $key $value]
-    }
-    close $channel
 }
 
 # Ports of a leaf, in order, from the .subckt line of its schematic

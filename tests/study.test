@@ -7,7 +7,7 @@ set cases [file join $root tests cases study]
 set study [file join $root bench study]
 file mkdir [file join $root build study-test]
 configure -tmpdir [file join $root build study-test]
-foreach script {study cell_point trim_coverage skew_step skew_noise flip_spread pattern_alias} {
+foreach script {study cell_point trim_coverage skew_step skew_noise flip_spread} {
     source [file join $study $script.tcl]
 }
 
@@ -368,50 +368,6 @@ test coverage-flip-missing {a missing noise file fails} -body {
     study::coverage::flip_ratio [file join $cases flip_tt.txt] \
         [file join $cases point_tt.txt] [file join $cases no_such_noise.txt] sigma_fit
 } -returnCodes error -match glob -result {figure file missing*}
-
-puts "study: pattern schedules"
-
-test pattern-plan-alias {the planned schedule passes both aliases} {
-    list [study::pattern::errors [study::pattern::plan_schedule] {2 {2 4}}] \
-        [study::pattern::errors [study::pattern::plan_schedule] {4 {4 2}}]
-} {0 0}
-
-test pattern-review-alias {the read-back of every row catches both aliases} {
-    list [expr {[study::pattern::errors [study::pattern::review_schedule] {2 {2 4}}] > 0}] \
-        [expr {[study::pattern::errors [study::pattern::review_schedule] {4 {4 2}}] > 0}]
-} {1 1}
-
-test pattern-good {a good decoder reads no error} {
-    list [study::pattern::errors [study::pattern::plan_schedule] {}] \
-        [study::pattern::errors [study::pattern::review_schedule] {}]
-} {0 0}
-
-test pattern-fragile {a cell lost on other writes, in the middle and last row} {
-    set last {{7 0} {7 1} {7 2} {7 3} {7 4} {7 5} {7 6} {7 7}}
-    list [study::pattern::errors [study::pattern::plan_schedule] {} {{5 3}}] \
-        [study::pattern::errors [study::pattern::review_schedule] {} {{5 3}}] \
-        [study::pattern::errors [study::pattern::plan_schedule] {} $last] \
-        [study::pattern::errors [study::pattern::review_schedule] {} $last]
-} {0 1 0 3}
-
-test pattern-distinct {every row holds its own word in each half} {
-    set words {}
-    foreach step [study::pattern::review_schedule] {
-        lassign $step operation row word
-        if {$operation eq "write"} {
-            lappend words $word
-        }
-    }
-    list [llength [lsort -unique [lrange $words 0 7]]] [llength [lsort -unique [lrange $words 8 15]]]
-} {8 8}
-
-test pattern-garbled {a word of the wrong length fails} -body {
-    study::pattern::errors {{write 0 0101}} {}
-} -returnCodes error -match glob -result {word is not 8 bits*}
-
-test pattern-row-range {a row past the array fails} -body {
-    study::pattern::errors {{read 8 01010101}} {}
-} -returnCodes error -result {row out of range: '8'}
 
 puts "study: ngspice runs"
 

@@ -23,7 +23,7 @@ On a fresh machine you build and test the library from the repository root with 
     make
     make test
 
-`make` runs Magic in batch on the layout sources. It draws every leaf, tiles puf_array8x8, and writes the GDS of every cell to build/gds/, the tiler's records to build/layout/ and the array's netlist to build/spice/. `make test` runs the tests, then `make check-layout` (the project's guard ring, dummy and supply check), then `signoff run signoff/puf8x8.toml`, and it fails when any of them fails. `make schematic` copies the tiler's netlist over the committed schematic/puf_array8x8.spice, which a test holds equal to a fresh build. `make clean` removes build/. Nothing under build/ is committed.
+`make` runs Magic in batch on the layout sources. It draws every leaf, tiles puf_array8x8, and writes the GDS of every cell to build/gds/, the tiler's records to build/layout/ and the array's netlist to build/spice/. Every leaf has its own Magic run, and the block has one, so a change remakes only the cells whose sources it touches (a leaf source remakes that leaf and the block, the tiler or the plan remakes the block alone). `make test` runs the tests, then `make check-layout` (the project's guard ring, dummy and supply check), then `signoff run signoff/puf8x8.toml`, and it fails when any of them fails. `make schematic` copies the tiler's netlist over the committed schematic/puf_array8x8.spice, which a test holds equal to a fresh build. `make clean` removes build/. Nothing under build/ is committed.
 
 The Makefile finds the kit under `PDK_ROOT` (default /opt/pdk) and always sets `PDK` to ihp-sg13g2, because the library is drawn for that kit alone. The kit's ngspice start-up file reads `PDK` too, so set `PDK=ihp-sg13g2` before you run a deck by hand.
 

@@ -172,6 +172,10 @@ The same plan writes the block's netlist, schematic/puf_array8x8.spice, whose fi
 
 A plan is a file of keys and values: name, rows, columns, test_columns and leaves (the cell that fills each role). The tiler stops with a message on a row or column count that is not a whole number from 1 to 64, a test column outside the columns or listed twice, an unknown key, role or leaf, or leaf sizes that do not add up to whole ring pieces. A plan with a test column stops because puf_skew is not drawn yet. The tiler accepts a row driver of one or two tap widths.
 
+### Build
+
+Every leaf is drawn in a Magic run of its own, which writes only its GDS and record, and the block has one run that draws the leaves in memory, tiles them and writes only the block's GDS, record and netlist. The Makefile gives each run the sources it reads: a leaf depends on its own layout/CELL.tcl (puf_bitcell also on layout/puf_pair.tcl, because it places puf_pair), on the drawing library (build.tcl, draw.tcl, rules.tcl, symmetry.tcl, record.tcl) and on the magicrc. The block depends on those, every leaf source, the tiler, its plan and the leaf schematics. A patch therefore remakes only the cells it touches. A fault copy of signoff keeps the file times of build/, so the build of storage_bitline_short and of pmos_strip_lowered makes two Magic runs (puf_bitcell and puf_array8x8), and that of guard_ring_removed one (puf_array8x8). tests/make.test holds these rules by dry runs of make in a scratch tree.
+
 ### Structural check
 
 `make check-layout` judges the built layouts of puf_pair and puf_array8x8 in Magic, one Magic run a cell, against the record that the build wrote for each (build/layout/CELL.record). The tiler's record holds the pairs and ring pieces that it placed and the names of the pair and ring cells. The check fails when:
@@ -184,6 +188,70 @@ A plan is a file of keys and values: name, rows, columns, test_columns and leave
 - a VDD or VSS label of any placed leaf is not joined to the block's own pin through Metal1, Metal2 and Via1 alone, or VDD and VSS are joined.
 
 Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. tests/structure.test draws a two-by-three array and faulty variants of it and of the pair, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
+
+## SRAM mode
+
+The array is used as ordinary SRAM through its own pins. RST is held low. Every operation takes one cycle of four phases, the same for a write and a read.
+
+| Phase | Pins |
+|---|---|
+| precharge | PRE_N low. For a write, D[c] takes the new word at the start of the cycle |
+| lead | PRE_N high. For a write, WE rises with PRE_N |
+| wordline | SEL[r] high |
+| off | SEL[r] low. WE falls at the end of the cycle |
+
+A read is sampled a sense delay after SEL[r] rises. A bit reads 1 when v(BL[c]) - v(BLB[c]) is at least 0.1 vdd at that moment, and 0 when v(BLB[c]) - v(BL[c]) is. The testbench samples the bitlines itself, because the sense path is a later release.
+
+### Cycle at each corner
+
+Each phase must hold one event of the extracted array, measured by the sram bench (bench/sram.tcl) on row 7 with a write, a write of the complement and a read:
+
+| Phase | Event |
+|---|---|
+| precharge | PRE_N falling to every bitline within 0.02 vdd of vdd, after the write |
+| lead | WE rising to the written bitline below 0.1 vdd |
+| wordline | SEL rising to the written storage pair 0.8 vdd apart |
+| off | SEL falling to the wordline below 0.1 vdd |
+| sense | SEL rising to a 0.1 vdd split, worst of the eight columns |
+
+Each phase is its event times 1.25, rounded up to 10 ps. The phases are set in bench/pattern.tcl, and the pattern bench exits with an error at a corner that has none.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Precharge event | 128 ps | 173 ps | 101 ps |
+| Drive event (WE to bitline) | 204 ps | 315 ps | 175 ps |
+| Write event | 275 ps | 435 ps | 231 ps |
+| Wordline off event | 126 ps | 194 ps | 95 ps |
+| Read event, to a 0.1 vdd split | 113 ps | 179 ps | 86 ps |
+| Phases precharge, lead, wordline, off | 170, 260, 350, 160 ps | 220, 400, 550, 250 ps | 130, 220, 300, 120 ps |
+| Sense delay | 150 ps | 230 ps | 110 ps |
+| SRAM cycle | 0.94 ns | 1.42 ns | 0.77 ns |
+
+The sram bench prints every event, the cycle and the least ratio of a phase to its event (margin). The project row sram_margin holds that ratio to at least 1.2 at every corner, so a change of the layout that slows an event by more than about 4 percent fails CI until the phases are set again.
+
+### Pattern test
+
+The pattern bench (bench/pattern.tcl) runs the schedule of bench/pattern_schedule.tcl on the extracted puf_array8x8, one operation a cycle, and drives only RST, PRE_N, WE, D[0:7] and SEL[0:7]. It is a tclsh command bench rather than a plain deck, because the cycle is chosen by corner and the reads are judged in Tcl from the sampled bitlines.
+
+The schedule has 16 write cycles and 31 reads. Every row gets its own word, (0x5A + 37 r) mod 256, and the second half writes the complements, so the 16 words are all different and every cell stores and returns both values. The first half writes rows 1 to 7 and then row 0, and the second half writes rows 7 down to 0. After each write the row written one cycle before is read back, and all eight rows are read after cycles 8 and 16 before any further write. Because the first half ends on row 0 and the second starts on row 7, the first-half word of row 0 is read back after a write to another row.
+
+The write of cycle 16 is the one value that is read back without a write to another row in between, because the schedule ends with the read of every row. A cell of row 0 that loses only its second-half value while other rows are written therefore passes. tests/pattern.test lists that case as a miss (tests/misses.txt). The behavioural model bench/pattern_alias.tcl counts the errors of the schedule with a select that also raises a second row, and with a cell that falls, rises or inverts whenever another row is written. Every one of the 56 select aliases and every inverting cell is caught. Falling and rising cells are caught except the four cells of row 0 whose second-half value is the one they lose.
+
+The bench prints errors, the least split in the expected sense over every bit read (least_split_mv) and the cycle. It steps with a cap of 50 ps. A cap of 10 ps gave the same errors and a least split 2 to 4 percent larger (171.8 against 175.8 mV at tt, 157.5 against 163.0 mV at ff_hot).
+
+### Bitline split against a hand figure
+
+The sram bench compares the split of column 0 at the sense delay with I t / C. I is the cell's read current with the wordline and both bitlines at vdd, measured by the cell bench's method on the array's own cell (77.12 uA at tt, the same as the cell bench gives for the extracted bit cell alone). t runs from the wordline crossing vdd/2 to the sample. C is the extracted wiring of BL[0] (9.06 fF) plus the junction and overlap capacitance of the eleven devices on it, from their extracted areas and perimeters and the junction constants of the typical lv models (3.12 fF), 12.18 fF in all. The split of column 0 is the fall of BL[0] alone, because BLB[1] beside BLB[0] holds its level in that read.
+
+| Corner | Split | Hand figure | Ratio |
+|---|---|---|---|
+| tt | 490.0 mV | 588.3 mV | 0.833 |
+| ss_cold | 410.7 mV | 495.1 mV | 0.830 |
+| ff_hot | 486.9 mV | 578.7 mV | 0.841 |
+
+The hand figure reads about 20 percent high because the access device carries little current until the wordline is well above vdd/2. The project row split_against_hand holds the ratio to 0.7 to 1.4 at tt, which catches a factor of 2 and a split of the wrong sign.
+
+Note that odd columns are mirrored, so neighbouring columns have two bitlines 0.27 um apart over the full height, coupled by 8.5 fF (BLB[0] to BLB[1]). In a read, a floating high bitline follows a falling neighbour by about 40 percent of its swing, which halves the split of such a column against the hand figure (0.51 at every corner with the read word 10100101). The sense delay is set by the slowest of these columns, and the least split of the pattern includes them.
 
 ## Cell characterisation
 
