@@ -8,14 +8,22 @@ namespace eval pattern {
     # Pin edges of the testbench
     variable edge 30e-12
 
-    # Phases of the SRAM cycle at each corner, in seconds
-    # precharge: PRE_N low; lead: WE up before SEL; wordline: SEL high; off: SEL low
-    # before the next precharge. A read is sampled a sense delay after SEL rises.
-    variable timing {
-        tt      {precharge 0.17e-9 lead 0.26e-9 wordline 0.35e-9 off 0.16e-9 sense 0.15e-9}
-        ss_cold {precharge 0.22e-9 lead 0.40e-9 wordline 0.55e-9 off 0.25e-9 sense 0.23e-9}
-        ff_hot  {precharge 0.13e-9 lead 0.22e-9 wordline 0.30e-9 off 0.12e-9 sense 0.11e-9}
+    # Events of the extracted array at each corner, in ps
+    # precharge, drive, write and off come from the sram bench, read from the worst
+    # read of this bench (read_ps). Each phase of the cycle holds its event with margin.
+    variable events {
+        tt      {precharge 128.0 drive 204.3 write 274.6 off 126.2 read 116.6}
+        ss_cold {precharge 172.8 drive 314.6 write 435.2 off 194.2 read 187.0}
+        ff_hot  {precharge 100.7 drive 175.3 write 231.4 off 94.9 read 88.3}
+        ss_hot  {precharge 189.2 drive 335.2 write 440.6 off 194.4 read 189.8}
+        ff_cold {precharge 86.9 drive 142.7 write 188.1 off 85.9 read 78.1}
+        sf_cold {precharge 106.6 drive 214.2 write 267.7 off 120.6 read 119.4}
+        sf_hot  {precharge 121.6 drive 245.6 write 295.9 off 128.3 read 128.6}
+        fs_cold {precharge 130.2 drive 184.1 write 267.8 off 125.1 read 109.3}
+        fs_hot  {precharge 152.2 drive 214.0 write 316.1 off 132.7 read 117.7}
     }
+    variable margin 1.25
+    variable grid 10
 
     # Least bitline difference of a good read, in units of vdd
     variable threshold 0.1
@@ -24,19 +32,27 @@ namespace eval pattern {
     variable cap 50p
 }
 
-# Look up the cycle of a corner
+# Set the phases of a corner from its events, in seconds
+# precharge holds the precharge, lead the drive of the written bitline, wordline the
+# write, off the wordline fall, and the sense delay the read. A read is sampled the
+# sense delay after SEL passes vdd/2.
 proc pattern::phases {corner} {
-    variable timing
-    if {![dict exists $timing $corner]} {
+    variable events
+    variable margin
+    variable grid
+    if {![dict exists $events $corner]} {
         error "no SRAM cycle is set for corner $corner"
     }
-    set phases [dict get $timing $corner]
-    foreach name {precharge lead wordline off sense} {
-        if {![dict exists $phases $name]} { error "corner $corner has no phase $name" }
-        set value [dict get $phases $name]
+    set measured [dict get $events $corner]
+    set phases [dict create]
+    foreach {phase event} {precharge precharge lead drive wordline write off off sense read} {
+        if {![dict exists $measured $event]} { error "corner $corner has no $event event" }
+        set value [dict get $measured $event]
         if {![string is double -strict $value] || $value <= 0} {
-            error "phase $name of corner $corner is not a positive time: '$value'"
+            error "event $event of corner $corner is not a positive time: '$value'"
         }
+        set steps [expr {int(ceil($margin * $value / $grid - 1e-9))}]
+        dict set phases $phase [expr {$steps * $grid * 1e-12}]
     }
     if {[dict get $phases sense] >= [dict get $phases wordline]} {
         error "the read of corner $corner is sampled after its wordline closes"
@@ -90,7 +106,8 @@ proc pattern::waves {schedule phases} {
         if {$kind eq "write"} {
             step points WE [expr {$end - $edge}] 0
         } else {
-            lappend samples [list [expr {$select + [dict get $phases sense]}] $row $word]
+            set opened [expr {$select + $edge / 2}]
+            lappend samples [list [expr {$opened + [dict get $phases sense]}] $row $word $opened]
         }
         set start $end
     }
@@ -146,25 +163,64 @@ proc pattern::sample {rows column time} {
     return [expr {$v0 + ([lindex $rows $high $column] - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# Count the wrong bits of the samples, and the least split in the expected sense
+# Find when a bit's split in its expected sense first reaches a level after a time
+# sign is 1 for a bit that reads 1 (BL above BLB) and -1 for a 0.
+proc pattern::reached {rows column sign level from to} {
+    variable columns
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] < $from} { set low $middle } else { set high $middle }
+    }
+    set previous ""
+    for {set index $low} {$index < [llength $rows]} {incr index} {
+        set row [lindex $rows $index]
+        set t [lindex $row 0]
+        set split [expr {$sign * ([lindex $row [expr {1 + $column}]] \
+            - [lindex $row [expr {1 + $columns + $column}]])}]
+        if {$split >= $level} {
+            if {$previous eq "" || $t <= $from} { return [expr {max($t, $from)}] }
+            lassign $previous t0 split0
+            set crossing [expr {$t0 + ($t - $t0) * ($level - $split0) / ($split - $split0)}]
+            if {$crossing > $to} break
+            return [expr {max($crossing, $from)}]
+        }
+        if {$t >= $to} break
+        set previous [list $t $split]
+    }
+    return ""
+}
+
+# Count the wrong bits of the samples, the least split in the expected sense,
+# and the longest time from SEL at vdd/2 to a 0.1 vdd split over the bits read right
 # Columns of a row are 1 + c for BL and 1 + columns + c for BLB.
 proc pattern::judge {rows samples vdd} {
     variable columns
     variable threshold
     set errors 0
     set least ""
+    set read ""
     foreach entry $samples {
-        lassign $entry time row word
+        if {[llength $entry] != 4} { error "sample is not {time row word opened}: '$entry'" }
+        lassign $entry time row word opened
         for {set column 0} {$column < $columns} {incr column} {
-            set split [expr {[sample $rows [expr {1 + $column}] $time] \
-                - [sample $rows [expr {1 + $columns + $column}] $time]}]
-            if {[string index $word $column] eq "0"} { set split [expr {-$split}] }
-            if {$split < $threshold * $vdd} { incr errors }
+            set sign [expr {[string index $word $column] eq "0" ? -1 : 1}]
+            set split [expr {$sign * ([sample $rows [expr {1 + $column}] $time] \
+                - [sample $rows [expr {1 + $columns + $column}] $time])}]
             if {$least eq "" || $split < $least} { set least $split }
+            if {$split < $threshold * $vdd} {
+                incr errors
+                continue
+            }
+            set reached [reached $rows $column $sign [expr {$threshold * $vdd}] $opened $time]
+            if {$reached eq ""} { set reached $time }
+            set delay [expr {$reached - $opened}]
+            if {$read eq "" || $delay > $read} { set read $delay }
         }
     }
     if {$least eq ""} { error "no sample to judge" }
-    return [dict create errors $errors least $least]
+    return [dict create errors $errors least $least read $read]
 }
 
 proc pattern::main {argv} {
@@ -193,10 +249,18 @@ echo fig ran 1"]
     set rows [spice::columns $data [llength $probes]]
 
     # Judge every read
+    # The read margin of an array with no bit read right is 0, which fails its row.
     set result [judge $rows [dict get $waves samples] $vdd]
     spice::report errors [dict get $result errors] %d
     spice::report least_split_mv [expr {[dict get $result least] * 1e3}]
     spice::report cycle_ns [expr {[cycle $phases] * 1e9}]
+    set read [dict get $result read]
+    if {$read eq "" || $read <= 0} {
+        spice::report read_margin 0
+    } else {
+        spice::report read_ps [expr {$read * 1e12}] %.1f
+        spice::report read_margin [expr {[dict get $phases sense] / $read}] %.3f
+    }
 }
 
 if {[info script] eq $::argv0} {

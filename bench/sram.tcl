@@ -115,7 +115,7 @@ proc sram::worst {values} {
 }
 
 # Measure the phases of one write, one flipping write and one read of a row
-proc sram::measure {run sense} {
+proc sram::measure {run} {
     variable cap
     variable phases
     variable row
@@ -149,12 +149,11 @@ proc sram::measure {run sense} {
 ${lets}wrdata $data [join $probes]
 echo fig ran 1"]
     spice::figures [spice::run $run $deck] ran
-    analyse [spice::columns $data [llength $probes]] $vdd $sense
+    spice::columns $data [llength $probes]
 }
 
-# Find the phases in the waveform rows of the run
-# sense is the delay from SEL rising to the read sample of the pattern.
-proc sram::analyse {rows vdd sense} {
+# Find the events in the waveform rows of the run
+proc sram::analyse {rows vdd} {
     variable phases
     variable word
     variable restored
@@ -204,42 +203,55 @@ proc sram::analyse {rows vdd sense} {
             [expr {($one ? 0.1 : -0.1) * $vdd}] $select [expr {$one ? "rise" : "fall"}]] - $select}]
     }
     set opened [crossing $rows 4 $half $select rise]
-    set sample [expr {$select + $sense}]
-    set split [expr {[pattern::sample $rows $difference $sample]}]
-    if {[string index $flipped 0] eq "0"} { set split [expr {-$split}] }
     set release [crossing $rows 3 $half $select fall]
     set off [expr {[crossing $rows 4 [expr {0.1 * $vdd}] $release fall] - $release}]
     dict create drive [worst $drives] write [worst $writes] \
         precharge [worst $restores] read [worst $reads] off $off \
-        split $split integration [expr {$sample - $opened}]
+        select $select opened $opened
+}
+
+# Split of column 0 in its expected sense, the sense delay after SEL passes vdd/2 in the read
+proc sram::column_split {rows events sense} {
+    variable word
+    set difference [expr {5 + 3 * $pattern::columns}]
+    set split [pattern::sample $rows $difference [expr {[dict get $events select] + $sense}]]
+    if {[string index [pattern::complement $word] 0] eq "0"} { set split [expr {-$split}] }
+    return $split
 }
 
 proc sram::main {argv} {
     set run [spice::setup $argv]
     set vdd [dict get $run vdd]
     set corner [dict get $run corner]
-    set phases [pattern::phases $corner]
     puts stderr "sram bench at $corner"
 
-    # Time every event, and compare the split of column 0 with I t / C
-    set result [measure $run [dict get $phases sense]]
+    # Time every event
+    set rows [measure $run]
+    set events [analyse $rows $vdd]
+    foreach name {drive write precharge read off} {
+        spice::report ${name}_ps [expr {[dict get $events $name] * 1e12}] %.1f
+    }
+
+    # Report the cycle of the pattern and the least margin of its phases
+    set phases [pattern::phases $corner]
+    spice::report cycle_ns [expr {[pattern::cycle $phases] * 1e9}]
+    spice::report margin [margin $phases $events] %.3f
+
+    # Compare the split of column 0 at the sense delay with I t / C
     set current [lindex [read_currents $run [pattern::complement $sram::word]] 0]
     set handle [open [dict get $run netlist]]
     set load [bitline_load [read $handle] {BL[0]} $vdd]
     close $handle
-    set hand [expr {$current * [dict get $result integration] / [dict get $load total]}]
-
-    # Report the events, the cycle of the pattern and the least margin of its phases
-    foreach name {drive write precharge read off} {
-        spice::report ${name}_ps [expr {[dict get $result $name] * 1e12}] %.1f
-    }
-    spice::report cycle_ns [expr {[pattern::cycle $phases] * 1e9}]
-    spice::report margin [margin $phases $result] %.3f
+    set sense [dict get $phases sense]
+    set split [column_split $rows $events $sense]
+    set time [expr {[dict get $events select] + $sense - [dict get $events opened]}]
+    set hand [expr {$current * $time / [dict get $load total]}]
     spice::report read_current_ua [expr {$current * 1e6}] %.2f
     spice::report bitline_ff [expr {[dict get $load total] * 1e15}] %.2f
-    spice::report split_mv [expr {[dict get $result split] * 1e3}] %.1f
+    spice::report integration_ps [expr {$time * 1e12}] %.1f
+    spice::report split_mv [expr {$split * 1e3}] %.1f
     spice::report split_hand_mv [expr {$hand * 1e3}] %.1f
-    spice::report split_ratio [expr {[dict get $result split] / $hand}] %.3f
+    spice::report split_ratio [expr {$split / $hand}] %.3f
 }
 
 # Least ratio of a phase to the event that it must hold

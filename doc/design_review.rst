@@ -614,3 +614,82 @@ array was signed off.
        extraction's 88 milliohms a square), still small against device
        resistances of kilohms. The rc run at tt stays the check.
      - Open, step 3 (the rc run of puf_array8x8 at tt)
+
+Review of SRAM mode
+-------------------
+
+The sixth round read the request, the plan and the section SRAM mode of
+doc/design.md as first written, with the pattern and sram benches and their
+tests. The cases were run on the extracted puf_array8x8 of commit 5a0ae33,
+at the three CI corners, with faulty netlists made from it (Q joined to BL
+in every cell, select 2 also raising row 4, a cell with no pull-up on Q, a
+weak write stack in column 5, a slow precharge in column 2) and with
+mutants of bench/sram.tcl. The pattern bench read 0 errors on the sound
+array, 124 at every corner with Q joined to BL, 6 with the select alias, 2
+with the cell without pull-up and 2 with the slow precharge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - S1. The reviewed configuration held neither the pattern and sram
+       benches nor their rows. A write stack of 0.25 um in column 5 gave a
+       drive time of 709 ps against a lead of 400 ps at ss_cold (margin
+       0.564) and CI stayed open.
+     - High
+     - signoff/puf8x8.toml runs both benches, the rows pattern,
+       sram_margin and split_against_hand, and the fault entries
+       storage_bitline_short_lvs and storage_bitline_short_pattern.
+     - ``signoff run signoff/puf8x8.toml`` in CI (doc/design.md, section
+       Sign-off)
+   * - S2. The benches had a cycle only at tt, ss_cold and ff_hot, so the
+       pattern row could not run at the six other corners of the full run.
+     - Medium
+     - The events are measured at all nine corners and every phase is
+       derived from its event in code. The sram bench prints its events
+       before it needs a cycle, so a new corner can be measured.
+     - phases-known and phases-rule in tests/sram.test
+   * - S3. The pattern sampled the read the sense delay after the start of
+       the SEL edge, while the events were timed from SEL at vdd/2, 15 ps
+       later. The pattern's own reads were also 2 to 5 percent slower than
+       the sram bench's single read, so the true read margin was 1.08 at
+       ff_hot.
+     - Medium
+     - The read is sampled the sense delay after SEL passes vdd/2, and the
+       read event is the worst read of the pattern bench itself, which
+       prints read_ps and read_margin. The row pattern_read_margin holds
+       the margin to at least 1.2.
+     - waves-read, judge-read-time and judge-read-opened in
+       tests/sram.test, and the row pattern_read_margin
+   * - S4. The split and its hand figure share the integration time, so a
+       sample taken at twice the sense delay read a ratio of 0.745 and
+       passed split_against_hand.
+     - Medium
+     - The ratio cannot see a shared time, which is why the sampling
+       instant is now held by a test on a made-up waveform with a known
+       split. The hand figure checks the current and the capacitance.
+     - split-instant in tests/sram.test
+   * - S5. Nothing tested sram::analyse, so a doubled sense delay, swapped
+       bitline columns or the first word in place of the flipped one all
+       left the tests passing.
+     - Low
+     - sram::analyse is run on made-up waveforms with known crossings, with
+       the slow column moved, and with a written bitline that never falls.
+     - analyse-events, analyse-order, analyse-open and analyse-missing in
+       tests/sram.test
+   * - S6. The phase table did not follow its own rule (precharge 170 ps at
+       tt where 1.25 times 128.0 ps rounds up to 160 ps), and nothing
+       derived it.
+     - Low
+     - pattern::phases derives every phase from the event table.
+     - phases-rule in tests/sram.test
+
+The review also noted that the write of cycle 16 is never read back after
+a write to another row. With exactly 16 write cycles and every row read
+straight after cycle 16, no schedule can meet that rule, so it stays a
+listed miss (pattern-schedule-readback, pattern-fragile-fall and
+pattern-fragile-rise in tests/misses.txt).

@@ -200,34 +200,35 @@ The array is used as ordinary SRAM through its own pins. RST is held low. Every 
 | wordline | SEL[r] high |
 | off | SEL[r] low. WE falls at the end of the cycle |
 
-A read is sampled a sense delay after SEL[r] rises. A bit reads 1 when v(BL[c]) - v(BLB[c]) is at least 0.1 vdd at that moment, and 0 when v(BLB[c]) - v(BL[c]) is. The testbench samples the bitlines itself, because the sense path is a later release.
+A read is sampled a sense delay after SEL[r] passes vdd/2. A bit reads 1 when v(BL[c]) - v(BLB[c]) is at least 0.1 vdd at that moment, and 0 when v(BLB[c]) - v(BL[c]) is. The testbench samples the bitlines itself, because the sense path is a later release. Every edge of the testbench takes 30 ps, and every phase is counted between the vdd/2 points of its edges.
 
 ### Cycle at each corner
 
-Each phase must hold one event of the extracted array, measured by the sram bench (bench/sram.tcl) on row 7 with a write, a write of the complement and a read:
+Each phase holds one event of the extracted array:
 
-| Phase | Event |
-|---|---|
-| precharge | PRE_N falling to every bitline within 0.02 vdd of vdd, after the write |
-| lead | WE rising to the written bitline below 0.1 vdd |
-| wordline | SEL rising to the written storage pair 0.8 vdd apart |
-| off | SEL falling to the wordline below 0.1 vdd |
-| sense | SEL rising to a 0.1 vdd split, worst of the eight columns |
+| Phase | Event | Measured by |
+|---|---|---|
+| precharge | PRE_N falling to every bitline within 0.02 vdd of vdd, after a write | sram bench |
+| lead | WE rising to the written bitline below 0.1 vdd (drive) | sram bench |
+| wordline | SEL rising to the written storage pair 0.8 vdd apart (write) | sram bench |
+| off | SEL falling to the wordline below 0.1 vdd | sram bench |
+| sense | SEL rising to a 0.1 vdd split, worst bit of every read (read) | pattern bench |
 
-Each phase is its event times 1.25, rounded up to 10 ps. The phases are set in bench/pattern.tcl, and the pattern bench exits with an error at a corner that has none.
+The sram bench (bench/sram.tcl) writes a word into row 7, writes its complement and reads it back, with long phases, and times every event as the worst of the eight columns. The read of the pattern bench is slower than that single read, because its precharge is short and its words put falling bitlines beside floating ones, so the sense delay is set from the pattern's own worst read. The events are kept in bench/pattern.tcl, and pattern::phases makes every phase its event times 1.25, rounded up to 10 ps. Both benches print their events, so you can measure a new corner, enter its events and derive its cycle.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Precharge event | 128 ps | 173 ps | 101 ps |
-| Drive event (WE to bitline) | 204 ps | 315 ps | 175 ps |
-| Write event | 275 ps | 435 ps | 231 ps |
-| Wordline off event | 126 ps | 194 ps | 95 ps |
-| Read event, to a 0.1 vdd split | 113 ps | 179 ps | 86 ps |
-| Phases precharge, lead, wordline, off | 170, 260, 350, 160 ps | 220, 400, 550, 250 ps | 130, 220, 300, 120 ps |
-| Sense delay | 150 ps | 230 ps | 110 ps |
-| SRAM cycle | 0.94 ns | 1.42 ns | 0.77 ns |
+| Corner | Precharge | Drive | Write | Off | Read | Phases (precharge, lead, wordline, off; sense) | Cycle |
+|---|---|---|---|---|---|---|---|
+| tt | 128.0 | 204.3 | 274.6 | 126.2 | 116.6 | 160, 260, 350, 160; 150 ps | 0.93 ns |
+| ss_cold | 172.8 | 314.6 | 435.2 | 194.2 | 187.0 | 220, 400, 550, 250; 240 ps | 1.42 ns |
+| ff_hot | 100.7 | 175.3 | 231.4 | 94.9 | 88.3 | 130, 220, 290, 120; 120 ps | 0.76 ns |
+| ss_hot | 189.2 | 335.2 | 440.6 | 194.4 | 189.8 | 240, 420, 560, 250; 240 ps | 1.47 ns |
+| ff_cold | 86.9 | 142.7 | 188.1 | 85.9 | 78.1 | 110, 180, 240, 110; 100 ps | 0.64 ns |
+| sf_cold | 106.6 | 214.2 | 267.7 | 120.6 | 119.4 | 140, 270, 340, 160; 150 ps | 0.91 ns |
+| sf_hot | 121.6 | 245.6 | 295.9 | 128.3 | 128.6 | 160, 310, 370, 170; 170 ps | 1.01 ns |
+| fs_cold | 130.2 | 184.1 | 267.8 | 125.1 | 109.3 | 170, 240, 340, 160; 140 ps | 0.91 ns |
+| fs_hot | 152.2 | 214.0 | 316.1 | 132.7 | 117.7 | 200, 270, 400, 170; 150 ps | 1.04 ns |
 
-The sram bench prints every event, the cycle and the least ratio of a phase to its event (margin). The project row sram_margin holds that ratio to at least 1.2 at every corner, so a change of the layout that slows an event by more than about 4 percent fails CI until the phases are set again.
+Events are in ps. They were measured on the extracted array of commit 5a0ae33, whose layout is that of this tree, by `tclsh bench/sram.tcl` and `tclsh bench/pattern.tcl` run outside signoff at every corner of signoff/puf8x8_corners.limits.toml (`-corner C -netlist build/extracted/puf_array8x8.spice -dir FOLDER`). The project rows sram_margin and pattern_read_margin hold the least ratio of a phase to its event to at least 1.2 at the CI corners, so a change of the layout that slows an event by more than about 4 percent fails CI until its event is measured again.
 
 ### Pattern test
 
@@ -237,21 +238,27 @@ The schedule has 16 write cycles and 31 reads. Every row gets its own word, (0x5
 
 The write of cycle 16 is the one value that is read back without a write to another row in between, because the schedule ends with the read of every row. A cell of row 0 that loses only its second-half value while other rows are written therefore passes. tests/pattern.test lists that case as a miss (tests/misses.txt). The behavioural model bench/pattern_alias.tcl counts the errors of the schedule with a select that also raises a second row, and with a cell that falls, rises or inverts whenever another row is written. Every one of the 56 select aliases and every inverting cell is caught. Falling and rising cells are caught except the four cells of row 0 whose second-half value is the one they lose.
 
-The bench prints errors, the least split in the expected sense over every bit read (least_split_mv) and the cycle. It steps with a cap of 50 ps. A cap of 10 ps gave the same errors and a least split 2 to 4 percent larger (171.8 against 175.8 mV at tt, 157.5 against 163.0 mV at ff_hot).
+The bench prints errors, the least split in the expected sense over every bit read (least_split_mv), its worst read time (read_ps), the read margin and the cycle. It steps with a cap of 50 ps. At the cycles first set (sense delays 5 to 10 ps shorter than now, the other phases within 10 ps), a cap of 10 ps gave the same errors and a least split 2 to 4 percent larger (171.8 against 175.8 mV at tt, 157.5 against 163.0 mV at ff_hot). The sram bench steps with a cap of 10 ps, and a cap of 2 ps moved every event by 1 ps or less at the three CI corners (scratch runs with the read word 10100101 of an earlier form).
+
+| Corner | errors | Least split | Threshold (0.1 vdd) |
+|---|---|---|---|
+| tt | 0 | 210.6 mV | 120 mV |
+| ss_cold | 0 | 186.8 mV | 108 mV |
+| ff_hot | 0 | 247.9 mV | 132 mV |
+| ss_hot | 0 | 179.7 mV | 108 mV |
+| ff_cold | 0 | 230.9 mV | 132 mV |
+| sf_cold | 0 | 197.4 mV | 120 mV |
+| sf_hot | 0 | 211.2 mV | 120 mV |
+| fs_cold | 0 | 213.4 mV | 120 mV |
+| fs_hot | 0 | 204.8 mV | 120 mV |
+
+These figures come from the runs that measured the read events, judged again at the final sense delays (the sense delay moves only the sample, not the waveforms). The six corners outside CI are not part of any signoff run yet.
 
 ### Bitline split against a hand figure
 
-The sram bench compares the split of column 0 at the sense delay with I t / C. I is the cell's read current with the wordline and both bitlines at vdd, measured by the cell bench's method on the array's own cell (77.12 uA at tt, the same as the cell bench gives for the extracted bit cell alone). t runs from the wordline crossing vdd/2 to the sample. C is the extracted wiring of BL[0] (9.06 fF) plus the junction and overlap capacitance of the eleven devices on it, from their extracted areas and perimeters and the junction constants of the typical lv models (3.12 fF), 12.18 fF in all. The split of column 0 is the fall of BL[0] alone, because BLB[1] beside BLB[0] holds its level in that read.
+The sram bench compares the split of column 0 at the sense delay with I t / C. I is the cell's read current with the wordline and both bitlines at vdd, measured by the cell bench's method on the array's own cell (77.12 uA at tt, the same as the cell bench's read_current_ua for the extracted bit cell alone). t runs from the wordline crossing vdd/2 to the sample. C is the extracted wiring of BL[0] (9.06 fF) plus the junction and overlap capacitance of the eleven devices on it, from their extracted areas and perimeters and the junction constants of the typical lv models (3.12 fF), 12.18 fF in all. The split of column 0 is the fall of BL[0] alone, because BLB[1] beside BLB[0] holds its level in that read. The hand figure reads about 20 percent high, because the access device carries little current until the wordline is well above vdd/2. The project row split_against_hand holds the ratio to 0.7 to 1.4 at tt, which catches a factor of 2 and a split of the wrong sense. The ratio cannot see an error of the sampling time, which the sample and the hand figure share, so the split-instant case of tests/sram.test holds that time on a made-up waveform.
 
-| Corner | Split | Hand figure | Ratio |
-|---|---|---|---|
-| tt | 490.0 mV | 588.3 mV | 0.833 |
-| ss_cold | 410.7 mV | 495.1 mV | 0.830 |
-| ff_hot | 486.9 mV | 578.7 mV | 0.841 |
-
-The hand figure reads about 20 percent high because the access device carries little current until the wordline is well above vdd/2. The project row split_against_hand holds the ratio to 0.7 to 1.4 at tt, which catches a factor of 2 and a split of the wrong sign.
-
-Note that odd columns are mirrored, so neighbouring columns have two bitlines 0.27 um apart over the full height, coupled by 8.5 fF (BLB[0] to BLB[1]). In a read, a floating high bitline follows a falling neighbour by about 40 percent of its swing, which halves the split of such a column against the hand figure (0.51 at every corner with the read word 10100101). The sense delay is set by the slowest of these columns, and the least split of the pattern includes them.
+Note that odd columns are mirrored, so neighbouring columns have two bitlines 0.27 um apart over the full height, coupled by 8.5 fF (BLB[0] to BLB[1]). In a read, a floating high bitline follows a falling neighbour by about 40 percent of its swing, which halves the split of such a column against the hand figure (a ratio of 0.51 at every CI corner with the read word 10100101, in scratch runs of the sram bench). The sense delay is set by the slowest of these columns, and the least split of the pattern includes them. A shield line between the columns would remove the effect, at the cost of pitch.
 
 ## Cell characterisation
 
