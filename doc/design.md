@@ -256,7 +256,15 @@ These figures come from the runs that measured the read events, judged again at 
 
 ### Bitline split against a hand figure
 
-The sram bench compares the split of column 0 at the sense delay with I t / C. I is the cell's read current with the wordline and both bitlines at vdd, measured by the cell bench's method on the array's own cell (77.12 uA at tt, the same as the cell bench's read_current_ua for the extracted bit cell alone). t runs from the wordline crossing vdd/2 to the sample. C is the extracted wiring of BL[0] (9.06 fF) plus the junction and overlap capacitance of the eleven devices on it, from their extracted areas and perimeters and the junction constants of the typical lv models (3.12 fF), 12.18 fF in all. The split of column 0 is the fall of BL[0] alone, because BLB[1] beside BLB[0] holds its level in that read. The hand figure reads about 20 percent high, because the access device carries little current until the wordline is well above vdd/2. The project row split_against_hand holds the ratio to 0.7 to 1.4 at tt, which catches a factor of 2 and a split of the wrong sense. The ratio cannot see an error of the sampling time, which the sample and the hand figure share, so the split-instant case of tests/sram.test holds that time on a made-up waveform.
+The sram bench compares the split of column 0 at the sense delay with I t / C. I is the cell's read current with the wordline and both bitlines at vdd, measured by the cell bench's method on the array's own cell (77.12 uA at tt, the same as the cell bench's read_current_ua for the extracted bit cell alone). t runs from the wordline crossing vdd/2 to the sample. C is the extracted wiring of BL[0] (9.06 fF) plus the junction and overlap capacitance of the eleven devices on it, from their extracted areas and perimeters and the junction constants of the typical lv models (3.12 fF), 12.18 fF in all. The split of column 0 is the fall of BL[0] alone, because BLB[1] beside BLB[0] holds its level in that read.
+
+| Corner | t | Split | Hand figure | Ratio |
+|---|---|---|---|---|
+| tt | 92.9 ps | 490.0 mV | 588.3 mV | 0.833 |
+| ss_cold | 153.3 ps | 442.0 mV | 529.7 mV | 0.834 |
+| ff_hot | 76.1 ps | 564.1 mV | 666.3 mV | 0.847 |
+
+These come from the whole `signoff run signoff/puf8x8.toml` of commit eacb029 (read currents 77.12, 42.17 and 106.53 uA). The hand figure reads about 20 percent high, because the access device carries little current until the wordline is well above vdd/2. The project row split_against_hand holds the ratio to 0.7 to 1.4 at tt, which catches a factor of 2 and a split of the wrong sense. The ratio cannot see an error of the sampling time, which the sample and the hand figure share, so the split-instant case of tests/sram.test holds that time on a made-up waveform.
 
 Note that odd columns are mirrored, so neighbouring columns have two bitlines 0.27 um apart over the full height, coupled by 8.5 fF (BLB[0] to BLB[1]). In a read, a floating high bitline follows a falling neighbour by about 40 percent of its swing, which halves the split of such a column against the hand figure (a ratio of 0.51 at every CI corner with the read word 10100101, in scratch runs of the sram bench). The sense delay is set by the slowest of these columns, and the least split of the pattern includes them. A shield line between the columns would remove the effect, at the cost of pitch.
 
@@ -334,16 +342,24 @@ The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) put
 
 ## Sign-off
 
-`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit 6634e70, 51 s wall). These items pass:
+`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit eacb029, 3.9 min wall and 13.0 CPU minutes on 8 cores). These items pass:
 
 - drc, lvs and pex of puf_pair, puf_bitcell, puf_column, puf_rowdriver and puf_array8x8, where lvs of the array matches 920 devices and 37 ports with sizes;
 - drc and pex of puf_tap and puf_guard;
-- the project rows of the bit cell;
-- both planted faults (pmos_strip_lowered through decision_bias, guard_ring_removed through `make check-layout`, which printed "no closed substrate-tie ring").
+- the binding row pattern, with 0 errors at tt, ss_cold and ff_hot;
+- the project rows of the bit cell and of SRAM mode (sram_margin 1.250, 1.264 and 1.253, pattern_read_margin 1.286, 1.284 and 1.359 at tt, ss_cold and ff_hot, split_against_hand 0.833 at tt);
+- all four planted faults.
 
-The lvs items of puf_tap and puf_guard are open as 'tool:' rows of signoff/pending, because signoff refuses lvs on a cell whose schematic holds no device. The lvs of puf_array8x8, with every tap and ring piece in place, and the structural check stand in for them. Every row of the specification is open under signoff/pending because its bench (eval, pair, noise, trim, pattern) is a later step. The stretch row cell_area is printed as missed.
+| Fault | Patch | Caught by | Figure |
+|---|---|---|---|
+| pmos_strip_lowered | PMOS strip of the bit cell at its rule minimum | spec:decision_bias | -244.3 nA at ff_hot |
+| storage_bitline_short_lvs | Metal1 strap and Via1 joining Q to BL in the bit cell | lvs:puf_array8x8 | 285 nets in the layout against 349 in the schematic |
+| storage_bitline_short_pattern | the same | spec:pattern | 124 errors at each of tt, ss_cold and ff_hot |
+| guard_ring_removed | the tiler leaves the ring out | `make check-layout` | "no closed substrate-tie ring" |
 
-The pending list names every open specification row on its own, so a project row that regresses fails CI. A copy of commit 10f883a with tests/faults/pmos_strip_lowered.patch applied was run through the whole sign-off beside the lock. lock passed, decision_bias failed at ff_hot with -258.1 nA, no pending row covered it, and the run ended in SIGNOFF FAIL with exit status 1. Its faults check failed as well, because the same patch could not be applied a second time.
+The pattern bench still prints its figures on the faulty array, so the short is caught by its figure, not by a crash. The lvs items of puf_tap and puf_guard are open as 'tool:' rows of signoff/pending, because signoff refuses lvs on a cell whose schematic holds no device. The lvs of puf_array8x8, with every tap and ring piece in place, and the structural check stand in for them. The other rows of the specification are open under signoff/pending because their benches (eval, pair, noise, trim) are later steps. The stretch row cell_area is printed as missed.
+
+The pending list names every open specification row on its own, so a project row that regresses fails CI. A copy of commit 10f883a with tests/faults/pmos_strip_lowered.patch applied was run through the whole sign-off beside the lock. lock passed, decision_bias failed at ff_hot with -258.1 nA, no pending row covered it, and the run ended in SIGNOFF FAIL with exit status 1.
 
 ## Run times
 
