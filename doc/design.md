@@ -367,7 +367,8 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 
 | Run | Wall | CPU |
 |---|---|---|
-| `make` (six leaves and puf_array8x8) | 0.9 s | 0.8 s |
+| `make` from clean (seven Magic runs) | 2.6 s | 2.3 s |
+| `make` after a change of layout/puf_bitcell.tcl (two Magic runs) | 1.0 s | |
 | drc of puf_array8x8 alone (`signoff run --only drc` on a configuration of the array) | 6.9 s | 16.7 s |
 | lvs of all seven cells (`signoff run signoff/puf8x8.toml --only lvs`) | 2.2 s | 4.1 s |
 | pex of all seven cells (`--only pex`) | 2.1 s | 4.7 s |
@@ -376,14 +377,16 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | latch bench, one corner | 1.9 s | 2.3 s |
 | bias bench, one corner | 21 to 24 s | 21 to 24 s |
 | latch bench, 40 samples on 4 cores | 10 s | 33 s |
+| sram bench, one corner (transient 21.9 to 25.0 s, read current 2.9 to 3.6 s) | 25 to 29 s | 25 to 29 s |
+| pattern bench, one corner (tt 82 s, ss_cold 87 s, ff_hot 71 s) | 71 to 87 s | 71 to 87 s |
+| Fault storage_bitline_short_pattern (three pattern runs of 63 to 83 s) | 139 s | about 220 s |
+| Faults storage_bitline_short_lvs, guard_ring_removed and pmos_strip_lowered (builds of 1 to 2 s) | 5, 3 and 53 s | |
+| Whole `signoff run signoff/puf8x8.toml` (commit eacb029) | 3.9 min | 13.0 min |
 | cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
 | bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
-| Faults pmos_strip_lowered and guard_ring_removed, within the whole run | 27 s (76 s on 2 cores, inside CI) | |
-| Whole `signoff run signoff/puf8x8.toml` | 51 s | 3.2 min |
-| `tclsh tests/all.tcl` on 2 cores, inside CI | 100 s | |
-| tests/bias_sim.test (three bisections) on 2 cores | 63 s | |
-| tests/mutants.test on 2 cores | 14.7 s | |
-| tests/structure.test on 2 cores | 10.3 s | |
-| `bash .ci/run` on 2 cores (taskset), fresh clone of commit c758514 beside a read-only copy of shared/, empty HOME | 4.5 min | 5.7 min |
+| pattern and sram benches at the six corners outside CI, one run each (not in CI) | 70 to 78 s and about 25 s a run | |
+| `tclsh tests/all.tcl` on 2 cores, inside CI | 106 s | |
+| tests/bias_sim.test (three bisections) on 2 cores | 69 s | |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit 8012ba7 beside a read-only copy of shared/, empty HOME | 8.9 min | 13.2 min |
 
-The sign-off's drc, lvs and pex of the array add about 10 s of wall time and 25 s of CPU to every run, and the structural check 8 s. The CI total is 5.7 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim, pattern and their fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
+Against the plan's budget table, the pattern line (5 CPU minutes) holds the pattern bench at three corners, 4.0 CPU minutes, and the sram bench adds 1.3. The storage_bitline_short fault costs about 3.7 CPU minutes of the 13 planned for all faults. The CI total is 13.2 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim and their fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
