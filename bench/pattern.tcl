@@ -145,36 +145,12 @@ $sources
 XDUT [join $pins] puf_array8x8"
 }
 
-# Find the value of a column at a time by bisection of the waveform rows
-proc pattern::sample {rows column time} {
-    set low 0
-    set high [expr {[llength $rows] - 1}]
-    if {$time < [lindex $rows 0 0] || $time > [lindex $rows $high 0]} {
-        error "sample time $time lies outside the run"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $rows $middle 0] <= $time} { set low $middle } else { set high $middle }
-    }
-    set t0 [lindex $rows $low 0]
-    set t1 [lindex $rows $high 0]
-    set v0 [lindex $rows $low $column]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ([lindex $rows $high $column] - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
 # Find when a bit's split in its expected sense first reaches a level after a time
 # sign is 1 for a bit that reads 1 (BL above BLB) and -1 for a 0.
 proc pattern::reached {rows column sign level from to} {
     variable columns
-    set low 0
-    set high [expr {[llength $rows] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $rows $middle 0] < $from} { set low $middle } else { set high $middle }
-    }
     set previous ""
-    for {set index $low} {$index < [llength $rows]} {incr index} {
+    for {set index [expr {max([spice::after $rows $from] - 1, 0)}]} {$index < [llength $rows]} {incr index} {
         set row [lindex $rows $index]
         set t [lindex $row 0]
         set split [expr {$sign * ([lindex $row [expr {1 + $column}]] \
@@ -206,8 +182,8 @@ proc pattern::judge {rows samples vdd} {
         lassign $entry time row word opened
         for {set column 0} {$column < $columns} {incr column} {
             set sign [expr {[string index $word $column] eq "0" ? -1 : 1}]
-            set split [expr {$sign * ([sample $rows [expr {1 + $column}] $time] \
-                - [sample $rows [expr {1 + $columns + $column}] $time])}]
+            set split [expr {$sign * ([spice::at $rows [expr {1 + $column}] $time] \
+                - [spice::at $rows [expr {1 + $columns + $column}] $time])}]
             if {$least eq "" || $split < $least} { set least $split }
             if {$split < $threshold * $vdd} {
                 incr errors

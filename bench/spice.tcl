@@ -222,22 +222,30 @@ proc spice::report {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
+# Index of the first waveform row at or after a time, or the row count if none is
+proc spice::after {rows time} {
+    set low -1
+    set high [llength $rows]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] >= $time} { set high $middle } else { set low $middle }
+    }
+    return $high
+}
+
 # Interpolate a column of waveform rows at a time
 proc spice::at {rows column time} {
     set first [lindex $rows 0 0]
     set last [lindex $rows end 0]
     if {$time < $first || $time > $last} { error "time $time lies outside the run ($first to $last)" }
-    set previous [lindex $rows 0]
-    foreach row $rows {
-        set t [lindex $row 0]
-        if {$t >= $time} {
-            set t0 [lindex $previous 0]
-            if {$t == $t0} { return [lindex $row $column] }
-            set v0 [lindex $previous $column]
-            return [expr {$v0 + ([lindex $row $column] - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous $row
-    }
+    set index [after $rows $time]
+    set row [lindex $rows $index]
+    set previous [lindex $rows [expr {max($index - 1, 0)}]]
+    set t [lindex $row 0]
+    set t0 [lindex $previous 0]
+    if {$t == $t0} { return [lindex $row $column] }
+    set v0 [lindex $previous $column]
+    return [expr {$v0 + ([lindex $row $column] - $v0) * ($time - $t0) / ($t - $t0)}]
 }
 
 # Find when a column first rises through a level after a time

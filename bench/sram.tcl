@@ -120,9 +120,7 @@ proc sram::measure {run} {
     variable phases
     variable row
     variable word
-    variable restored
     set columns $pattern::columns
-    set vdd [dict get $run vdd]
     set flipped [pattern::complement $word]
     set schedule [list [list write $row $word] [list write $row $flipped] [list read $row $flipped]]
     set waves [pattern::waves $schedule $phases]
@@ -187,7 +185,7 @@ proc sram::analyse {rows vdd} {
     set level [expr {(1 - $restored) * $vdd}]
     set restores {}
     for {set column $bl} {$column < $split} {incr column} {
-        if {[pattern::sample $rows $column $precharge] >= $level} {
+        if {[spice::at $rows $column $precharge] >= $level} {
             lappend restores 0.0
         } else {
             lappend restores [expr {[crossing $rows $column $level $precharge rise] - $precharge}]
@@ -214,7 +212,7 @@ proc sram::analyse {rows vdd} {
 proc sram::column_split {rows events sense} {
     variable word
     set difference [expr {5 + 3 * $pattern::columns}]
-    set split [pattern::sample $rows $difference [expr {[dict get $events select] + $sense}]]
+    set split [spice::at $rows $difference [expr {[dict get $events select] + $sense}]]
     if {[string index [pattern::complement $word] 0] eq "0"} { set split [expr {-$split}] }
     return $split
 }

@@ -112,12 +112,16 @@ proc rows {bl blb} {
 }
 
 test sample-between {a sample is interpolated between two rows} {
-    format %.6f [pattern::sample {{0 0.0} {1e-9 1.0} {2e-9 3.0}} 1 1.5e-9]
+    format %.6f [spice::at {{0 0.0} {1e-9 1.0} {2e-9 3.0}} 1 1.5e-9]
 } 2.000000
 
+test sample-edges {a sample on the first, a middle and the last row takes that row} {
+    lmap time {0 1e-9 2e-9} { spice::at {{0 0.0} {1e-9 1.0} {2e-9 3.0}} 1 $time }
+} {0.0 1.0 3.0}
+
 test sample-outside {a sample after the run fails} -body {
-    pattern::sample {{0 0.0} {1e-9 1.0}} 1 1.1e-9
-} -returnCodes error -match glob -result {sample time * lies outside the run}
+    spice::at {{0 0.0} {1e-9 1.0}} 1 1.1e-9
+} -returnCodes error -match glob -result {time * lies outside the run*}
 
 test judge-limit {a split just over 0.1 vdd reads right, one just under reads wrong} {
     set rows [rows [lrepeat 8 1.0] [concat 0.899999 0.900001 [lrepeat 6 0.0]]]
