@@ -71,12 +71,14 @@ check-layout: $(GDS) $(RECORDS)
 	done; \
 	exit $$status
 
-# Run the tests, the layout check and the sign-off, and fail if any fails
+# Run the tests, the layout check, the sign-off and the readers of its responses, and fail if any fails
 test: $(GDS)
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory check-layout || status=1; \
 	signoff run signoff/puf8x8.toml || status=1; \
+	tclsh bench/ones.tcl build/signoff/puf8x8/spec || status=1; \
+	python3 tests/check/responses.py build/signoff/puf8x8/spec || status=1; \
 	exit $$status
 
 clean:

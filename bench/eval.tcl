@@ -10,7 +10,7 @@ namespace eval evaluation {
     # RST pulse at the pin, in seconds
     variable start 50e-12
     variable edge 30e-12
-    variable width 1.0e-9
+    variable width 0.9e-9
 
     # Length of a run from the RST 50 percent rise
     variable length 12e-9
