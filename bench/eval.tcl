@@ -21,12 +21,11 @@ namespace eval evaluation {
     # Step cap of the transient, checked once against a cap five times finer
     variable cap 10p
 
-    # Regeneration constants of the extracted bit cell at each corner (latch bench)
-    # tau in seconds and the metastable level in volts
-    variable cell {
-        tt      {tau 54e-12 level 0.554}
-        ss_cold {tau 336e-12 level 0.515}
-    }
+    # Regeneration time constant of the extracted bit cell at each corner (latch bench)
+    variable tau {tt 54e-12 ss_cold 336e-12 ff_hot 27e-12}
+
+    # The hand figure of the cycle regenerates the slowest pair from this split, in units of vdd
+    variable anchor 0.1
 }
 
 # Times of the RST pulse
@@ -223,6 +222,54 @@ proc evaluation::charge {waves column from to} {
     return [expr {$charge - ($to - $t0) * ($i0 + $current) / 2}]
 }
 
+# Slowest pair of one instance and the times it reaches the anchor and the resolved split
+# A pair counts from the RST fall, and the anchor is the last crossing before resolution.
+proc evaluation::slowest {waves first from vdd} {
+    variable rows
+    variable columns
+    variable resolved
+    variable anchor
+    set begin [spice::after $waves $from]
+    set slowest ""
+    for {set cell 0} {$cell < $rows * $columns} {incr cell} {
+        set q [expr {$first + 2 * $cell}]
+        set low ""
+        set previous ""
+        set done ""
+        for {set index $begin} {$index < [llength $waves]} {incr index} {
+            set row [lindex $waves $index]
+            set t [lindex $row 0]
+            set split [expr {abs([lindex $row $q] - [lindex $row [expr {$q + 1}]])}]
+            if {$previous ne ""} {
+                lassign $previous t0 split0
+                if {$split0 < $anchor * $vdd && $split >= $anchor * $vdd} {
+                    set low [expr {$t0 + ($t - $t0) * ($anchor * $vdd - $split0) / ($split - $split0)}]
+                }
+                if {$split >= $resolved * $vdd} {
+                    set done [expr {$t0 + ($t - $t0) * ($resolved * $vdd - $split0) / ($split - $split0)}]
+                    break
+                }
+            }
+            set previous [list $t $split]
+        }
+        if {$done eq "" || $low eq ""} { return [list $cell "" ""] }
+        if {$slowest eq "" || $done > [lindex $slowest 2]} { set slowest [list $cell $low $done] }
+    }
+    return $slowest
+}
+
+# Cycle by hand for the slowest pair: the time to its anchor split, then tau ln(resolved/anchor)
+proc evaluation::hand_cycle {waves pulse vdd corner} {
+    variable tau
+    variable resolved
+    variable anchor
+    if {![dict exists $tau $corner]} { error "no regeneration time constant for corner $corner" }
+    lassign [slowest $waves 4 [dict get $pulse fall] $vdd] cell low
+    if {$low eq ""} { return [list $cell ""] }
+    return [list $cell [expr {$low - [dict get $pulse rise] \
+        + [dict get $tau $corner] * log($resolved / $anchor)}]]
+}
+
 # Judge one run of one or more instances
 # Waveform columns are 1 least, 2 rst, 3 supply current, then the probes.
 proc evaluation::judge {waves pulse vdd instances} {
@@ -253,7 +300,7 @@ proc evaluation::judge {waves pulse vdd instances} {
         set residual [expr {max($residual, [residual $waves $first [dict get $pulse fall_start]])}]
     }
     set charge [charge $waves 3 $rise [expr {min($finished, $end)}]]
-    return [dict create cycle [expr {$finished - $rise}] responses $responses \
+    return [dict create cycle [expr {$finished - $rise}] responses $responses waves $waves \
         residual $residual energy [expr {$vdd * $charge / ($cells * $instances)}]]
 }
 
@@ -317,6 +364,16 @@ proc evaluation::main {argv} {
     spice::report ones_fraction [ones $bits] %.6g
     spice::report energy_fj [expr {[dict get $result energy] * 1e15}]
     spice::report reset_residual_uv [expr {[dict get $result residual] * 1e6}]
+
+    # Compare the cycle with its hand figure
+    # A slowest pair that never resolves has no hand figure, and the ratio 0 fails its row.
+    lassign [hand_cycle [dict get $result waves] [pulse $width] [dict get $run vdd] [dict get $run corner]] cell hand
+    if {$hand eq ""} {
+        spice::report cycle_hand_ratio 0
+    } else {
+        puts stderr "slowest pair is cell $cell, hand cycle [format %.4g [expr {$hand * 1e9}]] ns"
+        spice::report cycle_hand_ratio [expr {[dict get $result cycle] / $hand}] %.4f
+    }
 }
 
 if {[info script] eq $::argv0} {

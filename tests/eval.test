@@ -195,6 +195,52 @@ test charge-empty {an empty window fails} -body {
     evaluation::charge {{0 0 0 0} {1e-9 0 0 0}} 3 1e-9 1e-9
 } -returnCodes error -result {charge window 1e-9 to 1e-9 is empty}
 
+puts "eval: hand figure of the cycle"
+
+# Cells 3 and 60 resolve late, every other cell at 1.2 ns
+proc lateWaves {late3 late60} {
+    set times {0 1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9 12.065e-9}
+    set rows [waves $times {1.2 0 0 0 0 0 1.2 1.2} 0 {} 1 {} {0.0 1.2}]
+    foreach index {1 2} { for {set column 4} {$column < 132} {incr column} { lset rows $index $column 0.0 } }
+    foreach {cell splits} [list 3 $late3 60 $late60] {
+        foreach index {1 2 3 4 5 6 7} split [concat 0 0 $splits] {
+            lset rows $index [expr {4 + 2 * $cell}] 0.0
+            lset rows $index [expr {5 + 2 * $cell}] $split
+        }
+    }
+    return $rows
+}
+
+test slowest-first {the later of two slow pairs is taken, later in the first} -body {
+    set rows [lateWaves {0.06 0.12 0.5 1.2 1.2} {0.06 0.12 1.2 1.2 1.2}]
+    lmap value [evaluation::slowest $rows 4 $fall 1.2] { format %.4g $value }
+} -result {3 1.3e-09 1.466e-09}
+
+test slowest-second {the later of two slow pairs is taken, later in the second} -body {
+    set rows [lateWaves {0.06 0.12 1.2 1.2 1.2} {0.06 0.12 0.5 1.2 1.2}]
+    lmap value [evaluation::slowest $rows 4 $fall 1.2] { format %.4g $value }
+} -result {60 1.3e-09 1.466e-09}
+
+test slowest-anchor {the anchor is the last rise through 0.1 vdd before resolution} -body {
+    set rows [lateWaves {0.13 0.06 0.5 1.2 1.2} {0.06 0.12 1.2 1.2 1.2}]
+    lmap value [evaluation::slowest $rows 4 $fall 1.2] { format %.4g $value }
+} -result {3 1.314e-09 1.466e-09}
+
+test slowest-unresolved {a pair that never resolves has no anchor} -body {
+    set rows [lateWaves {0.06 0.12 0.5 0.9 0.9} {0.06 0.12 1.2 1.2 1.2}]
+    evaluation::slowest $rows 4 $fall 1.2
+} -result {3 {} {}}
+
+test hand-cycle {the hand cycle adds tau ln 8 to the anchor time from the RST rise} -body {
+    set rows [lateWaves {0.06 0.12 0.5 1.2 1.2} {0.06 0.12 1.2 1.2 1.2}]
+    lassign [evaluation::hand_cycle $rows $pulse 1.2 tt] cell hand
+    list $cell [format %.4g [expr {$hand * 1e12}]]
+} -result {3 1347}
+
+test hand-corner {a corner without a time constant fails} -body {
+    evaluation::hand_cycle {} $pulse 1.2 nokit_corner
+} -returnCodes error -result {no regeneration time constant for corner nokit_corner}
+
 puts "eval: responses and logs"
 
 test ones-count {ones over the length} -body {

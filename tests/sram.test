@@ -342,6 +342,15 @@ test analyse-missing {a written bitline that never falls fails} -body {
     sram::analyse [madeUpRun [lreplace $flat 4 4 never] $flat $flat $flat 90e-12] 1.0
 } -returnCodes error -match glob -result {column * does not fall through 0.1 after *}
 
+test analyse-label-sense {a storage pair whose labels read the written value inverted fails} -body {
+    # Column 5 is mirrored, and a q label on its QB net would invert its split
+    set rows [madeUpRun $flat $flat $flat $flat 90e-12]
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        lset rows $index 26 [expr {-[lindex $rows $index 26]}]
+    }
+    sram::analyse $rows 1.0
+} -returnCodes error -match glob -result {column 26 does not * through * after *}
+
 puts "sram: bitline load"
 
 set netlist {* two devices and three capacitors
