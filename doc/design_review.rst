@@ -80,7 +80,9 @@ twice are listed once, under the name kept there.
      - The transient runs to 12 ns, one behavioural node carries the least
        pair difference, and an unresolved pair gives cycle_ns equal to the
        run's length, which fails the row.
-     - Open, step 3
+     - Closed in step 3. Cases judge-just-resolved, judge-just-unresolved
+       and judge-cut-short in tests/eval.test, and the row
+       reset_to_resolved in ``signoff run signoff/puf8x8.toml``
    * - L4. The static noise check cannot pass at a 25 ps step, because the
        interpolated sources of a latch held by a write give a quarter to 85
        percent of the variance.
@@ -106,14 +108,19 @@ twice are listed once, under the name kept there.
      - eval starts from a stored checkerboard, so the reset must erase data
        that disagrees with half the cells (see A3). It prints
        reset_residual_uv, held to 50 uV by a goal of the project.
-     - Open, step 3
+     - Closed in step 3. The row reset_residual and the goal (finding R3),
+       with the reset width chosen at ss_cold (doc/design.md, section Reset
+       width), and cases residual-* in tests/eval.test
    * - B2. A deck with two arrays and faults that re-run all 40 samples
        cost about 47 CPU minutes against the 20 planned.
      - Medium
      - eval holds one array and a separate pair bench holds two, at tt
        only. Faults rebuild only what their patch touches, and the fault
        runs have their own line in the budget.
-     - Open, step 3
+     - Closed in step 3 for its own lines. eval holds one array and pair
+       two, at tt only, and tests/make.test holds the rebuild rules. The
+       measured times are in doc/design.md (section Budget), whose total is
+       held open by finding R2.
    * - B4. The CI table left out characterisation, the a_p run, the static
        noise transient and the test suites, and came to about 150 CPU
        minutes.
@@ -693,3 +700,90 @@ a write to another row. With exactly 16 write cycles and every row read
 straight after cycle 16, no schedule can meet that rule, so it stays a
 listed miss (pattern-schedule-readback, pattern-fragile-fall and
 pattern-fragile-rise in tests/misses.txt).
+
+Review of the evaluation benches
+--------------------------------
+
+The seventh round read the request, the plan and a changed plan for the
+eval and pair benches (command benches in place of decks, the stimulus, the
+figures and their second figures, the faults and the budget) before they
+were built. The cases were worked on a prototype of the evaluation on the
+extracted puf_array8x8 in 50 runs: 20 seeds at tt, 6 seeds at ff_hot, one
+seed at ss_hot, fs_hot, sf_hot and ff at 1.08 V, complemented stored data
+at tt, ss_cold and ff_hot, a DC point with RST high at ff_hot, step caps of
+2 ps at ss_cold and ff_hot, and runs with and without the behavioural node
+and with KLU. Findings R3 and R5 were reasoned from signoff's source and
+the computed responses, not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - R1. The hand figure of the cycle started where the slowest pair's
+       common mode reaches the metastable level. Each cell's balance point
+       has its own common mode, so in 9 of 21 samples at tt the slowest
+       pair resolved before its common mode reached 0.554 V, and the
+       figure had no value.
+     - High
+     - The hand figure starts where the slowest pair's split last rises
+       through 0.1 vdd and adds tau ln 8, with tau of the extracted cell at
+       the corner. It is taken from the storage probes, while cycle_ns is
+       taken from the behavioural node, and both count from the RST rise of
+       the stimulus, so a cycle read from the RST fall reads a ratio of
+       about 0.4. eval prints cycle_hand_ratio, and the project row
+       cycle_against_hand holds it to 0.8 to 1.25 in every sample at tt.
+     - Cases slowest-*, hand-cycle and hand-corner in tests/eval.test, and
+       the row cycle_against_hand in ``signoff run signoff/puf8x8.toml``
+   * - R2. Carried into the noise and trim benches, the measured cost a
+       point (23 ms against the 9 ms of the plan) puts CI at about 117 CPU
+       minutes, about 59 minutes on two cores before the serial parts. The
+       step-cap check would add 25 CPU minutes if it ran in CI.
+     - High
+     - The whole budget table is rebuilt in doc/design.md (section Budget)
+       from measured costs a point. The step-cap check is made once,
+       outside CI. The noise line is over its share, which is a design
+       problem of the noise bench of step 4 and is held open there.
+     - Open, step 4 (the noise bench's own cost). The table in
+       doc/design.md, section Budget, and the run times of CI
+   * - R3. signoff's goals read only the figures of the run, and a bench
+       figure reaches them only as the worst value of a row (spec.ROW), so
+       a goal on eval.reset_residual_uv could not be judged and the run
+       would fail.
+     - Medium
+     - The residual is held by the project row reset_residual (at most
+       50 uV in every sample at tt, ss_cold and ff_hot), and the goal
+       bounds spec.reset_residual, the worst value of that row.
+     - The row reset_residual and the goal in
+       ``signoff run signoff/puf8x8.toml``
+   * - R4. At ff_hot the residual is a static leakage imbalance of 11.7 to
+       21.5 uV at any reset width (a DC point with RST high gives the same
+       values within 0.2 uV), and the complemented data moves no cell by
+       more than 0.92 uV. The width chosen at ss_cold therefore gives a
+       margin of about 2.3 on the goal there, not ten.
+     - Medium
+     - The figure keeps its definition, the largest split where the RST
+       fall begins, because that is what the goal bounds. The width is
+       chosen at ss_cold, where the residual still decays with the width
+       and bounds the data-dependent part from above. The leakage floor and
+       the margin at ff_hot are recorded in doc/design.md (section Reset
+       width).
+     - The row reset_residual at ff_hot in every CI run
+   * - R5. Nothing fixed the sense of a bit. With the q and qb labels
+       swapped in the mirrored columns, the ones fraction would move from
+       0.475 to 0.515 and every figure would still pass.
+     - Low
+     - The sram bench writes row 7 and times each write on the labelled
+       split v(q) - v(qb) of its column, in the sense of the written bit,
+       so a label of the wrong sense in any column fails that bench at
+       every CI corner. Rows 0 to 6 are labelled by the same code of the
+       tiler and are not simulated this way.
+     - Case analyse-label-sense in tests/sram.test, and the sram bench in
+       ``signoff run signoff/puf8x8.toml``
+
+The review also measured that a 2 ps step cap changed no decision at
+ss_cold (seed 1) or ff_hot (seeds 1 to 3) against 10 ps, and that the
+behavioural node costs about 20 percent of an evaluation.

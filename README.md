@@ -12,7 +12,7 @@ kaspuftiles is a library of hand-drawn Magic leaf cells for an SRAM PUF array on
 | puf_rowdriver | Buffer from a row select to its wordline | SEL, WL, VDD, VSS | Drawn, clean in DRC and LVS |
 | puf_tap | Well and substrate tap with the supply rails and a VDD strap | VDD, VSS | Drawn, clean in DRC; LVS open as a tool row (no device) |
 | puf_guard | Closed substrate-tie ring of corner, horizontal and vertical pieces | VSS | Drawn, clean in DRC; LVS open as a tool row (no device) |
-| puf_array8x8 | 8x8 array tiled by layout/tiler.tcl from layout/puf_array8x8.plan, 27.60 by 56.40 um | RST, SEL[0:7], PRE_N, WE, D[0:7], BL[0:7], BLB[0:7], VDD, VSS | Tiled, clean in DRC and LVS, specification rows open |
+| puf_array8x8 | 8x8 array tiled by layout/tiler.tcl from layout/puf_array8x8.plan, 27.60 by 56.40 um | RST, SEL[0:7], PRE_N, WE, D[0:7], BL[0:7], BLB[0:7], VDD, VSS | Tiled, clean in DRC and LVS. Its pattern, reset_to_resolved, ones_fraction and inter_hd rows are met, and its noise and trim rows are open |
 
 signoff/pending lists every part that is not built or not signed off yet, and doc/design.md describes the cells, the array and the figures measured on them.
 
@@ -23,7 +23,7 @@ On a fresh machine you build and test the library from the repository root with 
     make
     make test
 
-`make` runs Magic in batch on the layout sources. It draws every leaf, tiles puf_array8x8, and writes the GDS of every cell to build/gds/, the tiler's records to build/layout/ and the array's netlist to build/spice/. Every leaf has its own Magic run, and the block has one, so a change remakes only the cells whose sources it touches (a leaf source remakes that leaf and the block, the tiler or the plan remakes the block alone). `make test` runs the tests, then `make check-layout` (the project's guard ring, dummy and supply check), then `signoff run signoff/puf8x8.toml`, and it fails when any of them fails. `make schematic` copies the tiler's netlist over the committed schematic/puf_array8x8.spice, which a test holds equal to a fresh build. `make clean` removes build/. Nothing under build/ is committed.
+`make` runs Magic in batch on the layout sources. It draws every leaf, tiles puf_array8x8, and writes the GDS of every cell to build/gds/, the tiler's records to build/layout/ and the array's netlist to build/spice/. Every leaf has its own Magic run, and the block has one, so a change remakes only the cells whose sources it touches (a leaf source remakes that leaf and the block, the tiler or the plan remakes the block alone). `make test` runs the tests, then `make check-layout` (the project's guard ring, dummy and supply check), then `signoff run signoff/puf8x8.toml`, then the two readers of the power-up responses that the sign-off wrote (`tclsh bench/ones.tcl` for the ones fraction by column and row and the Hamming distance against 2 p (1 - p), and `python3 tests/check/responses.py` for a numpy count of every printed response), and it fails when any of them fails. `make schematic` copies the tiler's netlist over the committed schematic/puf_array8x8.spice, which a test holds equal to a fresh build. `make clean` removes build/. Nothing under build/ is committed.
 
 The Makefile finds the kit under `PDK_ROOT` (default /opt/pdk) and always sets `PDK` to ihp-sg13g2, because the library is drawn for that kit alone. The kit's ngspice start-up file reads `PDK` too, so set `PDK=ihp-sg13g2` before you run a deck by hand.
 

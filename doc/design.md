@@ -115,7 +115,7 @@ The simulated wordline edges are slower than the step figures because the intern
 
 Note that the bitline which is not pulled low floats during a write, and the cell discharges it through its own access device. WE must therefore be asserted at least 0.2 ns before the wordline rises. With that lead the cell flips 98 ps (tt) and 271 ps (ss_cold) after WL rises. Raised together, the write fails at ss_cold. The pattern bench must keep this order.
 
-R falls in 53 ps at tt, about one regeneration time constant (54 ps) and 1.3 times the 40 ps that the cell benches used (a 50 ps linear edge). At ss_cold it falls in 0.23 tau. A faster fall at tt needs more PMOS width in the RST input stage than the lower NWell band of the column cell holds. The eval bench of step 3 measures the cycle with this edge in place.
+R falls in 53 ps at tt, about one regeneration time constant (54 ps) and 1.3 times the 40 ps that the cell benches used (a 50 ps linear edge). At ss_cold it falls in 0.23 tau. A faster fall at tt needs more PMOS width in the RST input stage than the lower NWell band of the column cell holds. The eval bench measures the cycle with this edge in place (section Power-up evaluation).
 
 ## Array
 
@@ -268,6 +268,134 @@ These come from the whole `signoff run signoff/puf8x8.toml` of commit eacb029 (r
 
 Note that odd columns are mirrored, so neighbouring columns have two bitlines 0.27 um apart over the full height, coupled by 8.5 fF (BLB[0] to BLB[1]). In a read, a floating high bitline follows a falling neighbour by about 40 percent of its swing, which halves the split of such a column against the hand figure (a ratio of 0.51 at every CI corner with the read word 10100101, in scratch runs of the sram bench). The sense delay is set by the slowest of these columns, and the least split of the pattern includes them. A shield line between the columns would remove the effect, at the cost of pitch.
 
+## Power-up evaluation
+
+An evaluation is one reset and release of every cell through the RST pin. The eval bench (bench/eval.tcl) runs one evaluation of the extracted array, and the pair bench (bench/pair.tcl) runs one of two arrays in the same deck, which are two chips because every device instance draws its own mismatch. Both are tclsh command benches like the pattern bench. They write one deck, run ngspice once with one thread, and compute every figure in Tcl from the waveforms that the deck writes, so the analysis is tested on made-up waveforms (tests/eval.test).
+
+### Stimulus
+
+| Pin | Drive |
+|---|---|
+| SEL[0:7], WE, D[0:7] | 0 |
+| PRE_N | 0, so the bitlines are held at VDD |
+| RST | 0 until 50 ps, a 30 ps rise, 0.9 ns high, a 30 ps fall |
+| BL[0:7], BLB[0:7] | left to the column cells, each instance on its own nodes |
+
+The storage nodes start from a stored checkerboard, set with .ic on the labelled nodes (cell r, c holds v(q) = vdd and v(qb) = 0 when r + c is odd, and the opposite when it is even). RST is low at t = 0, so the operating point is a latch that holds this data, and the reset must erase data that disagrees with half the cells. A behavioural source in the testbench carries the least abs(v(q) - v(qb)) over every pair as one node (a balanced tree of min()). A `stop when` ends the run once that node passes 0.8 vdd after the RST fall edge. Otherwise the run lasts 12 ns from the RST 50 percent rise. The step cap is 10 ps at every corner (see Step cap).
+
+### Figures
+
+| Figure | Definition |
+|---|---|
+| cycle_ns | From the RST 50 percent rise to the first time after the RST 50 percent fall at which the least split reaches 0.8 vdd, interpolated. With no such time it is 12 ns, the run's length |
+| ones_fraction | Share of the 64 cells with v(q) > v(qb) at the end of the run. The bench prints the response as `response BITS`, bit 8 row + column |
+| energy_fj | vdd times the charge drawn from the VDD source from the RST 50 percent rise to the end of the cycle, over 64 (trapezoid over the written current) |
+| reset_residual_uv | Largest abs(v(q) - v(qb)) over the pairs where the RST fall edge begins |
+| cycle_hand_ratio | cycle_ns over its hand figure (see Second figures) |
+| hd_percent (pair) | 100 times the number of positions where the two responses differ, over 64. The bench prints both responses |
+
+The residual is read where the fall edge begins, not at its 50 percent point, because the column buffer starts to move the R line as soon as RST moves, and the R edge couples into Q and QB through the overlap capacitance of the reset devices. In a scratch run of the prototype (seed 1, 1 ns reset) every node moved by about -390 uV at tt by the 50 percent point, and the pairs differed by up to 25 uV at tt and 54 uV at ss_cold there, the same for resets of 0.6 to 1.5 ns. That kick is the same in every evaluation and is part of the cell's decision bias (the decision_bias row), not memory of stored data.
+
+### Reset width
+
+The reset width is the shortest on a 0.1 ns grid whose worst residual at ss_cold, the slowest CI corner, is at most 5 uV, a factor of ten inside the 50 uV goal of the project. `tclsh bench/study/eval_sweep.tcl -corner ss_cold -widths "0.6e-9 0.7e-9 0.8e-9 0.9e-9" -jobs 3 -dir FOLDER` ran the eval bench on samples 1 to 8 (seeds 1 to 8, the seeds of signoff's samples 1 to 8):
+
+| Width | Worst residual of 8 samples at ss_cold |
+|---|---|
+| 0.6 ns | 215.2 uV |
+| 0.7 ns | 38.7 uV |
+| 0.8 ns | 9.9 uV |
+| 0.9 ns | 2.6 uV |
+
+The residual falls by about four times every 0.1 ns, and 0.9 ns is chosen. Over the 40 samples of the signoff run the worst residual is 0.68 uV at tt, 4.34 uV at ss_cold and 23.1 uV at ff_hot. At ff_hot the residual no longer depends on the width. It is a static imbalance of the leakage into the two nodes held by the reset devices, and a DC operating point with RST high gives 19.35 uV for sample 1 against 18.9 uV in the evaluation. The margin on the goal is therefore about 2.2 at ff_hot. The review of this bench (doc/design_review.rst, seventh round) found that complemented stored data moves no cell by more than 0.92 uV at ff_hot, so the figure there measures leakage, not memory. Note that the figures at tt lie below ngspice's default voltage tolerance of 1 uV.
+
+### Step cap
+
+The 10 ps cap was checked once against a cap five times finer at ss_cold, where the slowest pairs start closest to balance. `tclsh bench/study/eval_sweep.tcl -corner ss_cold -widths 0.9e-9 -seeds "1 2 ... 40" -cap 2p -jobs 2 -dir FOLDER` ran the 40 samples at 2 ps, and they were compared with the 10 ps runs of the signoff run of commit 2ce3632. No decision of the 2560 changed. The cycle moved by -27 to +255 ps (the largest move in sample 3, from 3.931 to 4.186 ns), and the worst cycle of the 40 samples moved from 4.782 to 4.810 ns. A cap of 50 ps at ss_cold, tried to cut the bench's cost, read residuals of 227 to 238 uV in place of 1.8 to 3.6 uV and cycles up to 1.2 ns longer in samples 1 to 9, so it was not taken.
+
+### Results
+
+The whole `signoff run signoff/puf8x8.toml` of commit 2ce3632 gave, over 40 samples at each corner:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| cycle_ns, worst | 1.777 | 4.782 | 1.421 | at most 10 ns (reset_to_resolved) |
+| cycle_ns, mean | 1.556 | 3.409 | 1.294 | |
+| ones_fraction, mean | 0.4777 | 0.4879 | 0.4746 | 0.42 to 0.58 at tt (ones_fraction) |
+| hd_percent, mean | 50.12 | | | 45 to 55 at tt (inter_hd) |
+| energy_fj, mean | 18.38 | 14.13 | 24.73 | at most 50 at tt (energy_per_eval, stretch) |
+| reset_residual_uv, worst | 0.68 | 4.34 | 23.1 | at most 50 (reset_residual and the goal) |
+| cycle_hand_ratio | 1.010 to 1.021 | | | 0.8 to 1.25 at tt (cycle_against_hand) |
+
+Only the limits named in the last column are judged. The ones fraction at ss_cold and ff_hot and the energy away from tt are printed for information.
+
+### Second figures
+
+The cycle is compared with a hand figure for the slowest pair of every sample at tt. The hand figure takes the time from the RST rise of the stimulus to the moment the slowest pair's split last rises through 0.1 vdd, and adds tau ln 8 for the regeneration to 0.8 vdd, with tau = 54 ps, the extracted cell's time constant at tt. cycle_ns comes from the behavioural node and the hand figure from the storage probes. For sample 1 the slowest pair is cell 7 (row 0, column 7), the hand figure is 1.585 ns and cycle_ns is 1.601 ns, a ratio of 1.010. A cycle counted from the RST fall would read about 0.4, and a factor of two would read 0.5 or 2, so the project row cycle_against_hand (0.8 to 1.25 in every sample at tt) catches both. The hand figure does not check the first part of the cycle, which it shares with cycle_ns through the stimulus.
+
+The energy is compared with the capacitance charged from VDD in one cycle, times vdd squared, at tt:
+
+| Charged node | Capacitance a cell | Source |
+|---|---|---|
+| R line, rises once | 37.5 fF / 8 = 4.69 fF | Driver sizing (32 gates, wiring and drains of one column) |
+| Winning storage node, to vdd | 4.98 fF | g tau of the extracted cell |
+| Losing storage node, to the metastable level 0.554 V | 4.98 fF x 0.554 / 1.2 = 2.30 fF | The same |
+| RST buffer inner node, rises at the RST fall | 7.8 fF / 8 = 0.97 fF | Gates of 3.62 um at 1.47 fF/um from the R line load, 0.98 fF of extracted wiring, about 1.5 fF of drains |
+| PMOS stack node of the losing side | about 0.2 fF | Junction and overlap |
+| Sum | 13.1 fF | |
+
+The hand figure is 13.1 fF x 1.44 V2 = 18.9 fJ against a mean of 18.38 fJ over the 40 samples (a ratio of 0.97). The crowbar current during regeneration is not in the hand figure. The charge integration itself is tested on made-up currents (energy-* and charge-* in tests/eval.test), including the sign of a current that returns charge.
+
+hd_percent is compared after the signoff run by bench/ones.tcl with 2 p (1 - p), where p is the ones fraction of the 80 responses of the same pair runs. The two may differ by at most 4 standard errors of the mean hd. The run of commit 2ce3632 gave a mean hd of 50.12 percent (standard error 0.88) against 49.86 percent at p = 0.4732, 0.30 standard errors apart. tests/check/responses.py counts the printed bits of every eval and pair run with numpy, and every ones_fraction and hd_percent agreed with its count. Both readers run in `make test` after the sign-off, and both fail on a missing, garbled or miscounted log (their own cases are in tests/cases/eval/).
+
+The first array of the pair bench draws the same mismatch as the eval bench's array of the same sample, and its response was equal to the eval response in all 40 samples at tt.
+
+### Ones fraction by column and row
+
+bench/ones.tcl prints the ones fraction of each column and row over the 40 samples at tt, each with its standard error over the samples, so that a bias of the tiling shows up before a fault finds it (run of commit 2ce3632):
+
+| Group | Ones fraction | Standard error |
+|---|---|---|
+| Unmirrored columns (0, 2, 4, 6) | 0.4875 | 0.0116 |
+| Mirrored columns (1, 3, 5, 7) | 0.4680 | 0.0122 |
+| Mirrored minus unmirrored | -0.0195 | 0.0152 |
+
+| Index | Column | Standard error | Row | Standard error |
+|---|---|---|---|---|
+| 0 | 0.3875 | 0.0309 | 0.5000 | 0.0329 |
+| 1 | 0.4656 | 0.0272 | 0.5094 | 0.0324 |
+| 2 | 0.5031 | 0.0302 | 0.4781 | 0.0261 |
+| 3 | 0.4781 | 0.0322 | 0.4562 | 0.0345 |
+| 4 | 0.5312 | 0.0293 | 0.5062 | 0.0249 |
+| 5 | 0.4938 | 0.0297 | 0.4031 | 0.0267 |
+| 6 | 0.5281 | 0.0221 | 0.4844 | 0.0238 |
+| 7 | 0.4344 | 0.0283 | 0.4844 | 0.0329 |
+
+The mirrored and unmirrored columns differ by 1.3 standard errors, which shows no bias of the mirroring. Column 0 lies 2.9 and row 5 2.8 standard errors below the mean of 0.478, and both edge columns (0 and 7) read low. With 16 groups a deviation of 2.9 standard errors occurs by chance in about one run in 16, so 40 samples do not decide whether the edge columns carry a bias. The larger sample counts of `make mc` (step 4) will. The mean over all cells, 0.478, lies 2.4 standard errors (0.0091 over the samples) below one half, although the cell alone without mismatch favours Q by 1.15 nA at tt (decision_bias), which would give slightly more ones.
+
+### Faults of the evaluation
+
+Both faults of the evaluation are caught by the ones_fraction row, re-run over the 40 samples at tt on the faulty array (run of commit 2ce3632):
+
+| Fault | Patch | Ones fraction, mean of 40 |
+|---|---|---|
+| nor_pulldown_doubled | XNQ, the pull-down of Q in puf_pair, 1.0 um wide in place of 0.5 um (a diffusion rectangle on the Q side of the axis) | 0.2664 |
+| storage_stub | A Metal2 stub 0.06 um long on the Q strap of the bit cell | 0.4199 |
+
+The doubled pull-down of Q lets QB win, so the fraction falls, which is the sense expected of the labels. The bias bench on the faulty bit cell reads +478.3 nA at tt against a limit of 20 nA (a run in a scratch clone, not part of CI), so decision_bias would catch it too.
+
+The stub size was found by runs. `tests/cases/stub_study/make_stub.tcl LENGTH` writes the patch for a length, and each length was applied to a clone, built, extracted and run with `signoff sim signoff/puf8x8.toml eval --corner tt --samples 40`. The added capacitance is the sum of every capacitor on Q in the extracted bit cell (`tclsh bench/balance.tcl`) minus that of the sound cell (1577.64 aF), and the flip-current shift is the bias bench's figure minus that of the sound cell (-1.15 nA).
+
+| Stub | Added on Q | Flip-current shift | Ones fraction, mean of 40 | Caught |
+|---|---|---|---|---|
+| 0.05 um | 13.54 aF | +97.4 nA | 0.4289 | no |
+| 0.055 um | not extracted | not run | 0.4246 | no |
+| 0.06 um | 16.23 aF | +116.9 nA | 0.4199 | yes |
+| 0.07 um | not extracted | not run | 0.4094 | yes |
+| 0.1 um | 27.06 aF | +194.8 nA | 0.3797 | yes |
+
+The eval bench's sensitivity is therefore a load of about 16 aF on one storage node of every cell, or a flip-current shift of about 117 nA (0.13 of the 0.90 uA spread), and the planted stub is 0.06 um. Most of the added capacitance couples Q to the R and BL lines beside the stub, and the coupling to R, which falls at every evaluation, is why the shift is about 7.2 nA per aF rather than the 4 nA per aF of a plain load. Note that the planted stub is caught by 0.0001 of the mean, so any change of the bench, the cell or the seeds can move it across the limit. The stub must then be sized again by the same runs.
+
 ## Cell characterisation
 
 The cell and latch benches characterise the extracted bit cell at tt (1.2 V, 27 C) and ss_cold (ss, 1.08 V, -40 C). signoff supplies the models, the corner, the mismatch seed and the netlist:
@@ -342,13 +470,13 @@ The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) put
 
 ## Sign-off
 
-`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit eacb029, 3.9 min wall and 13.0 CPU minutes on 8 cores). These items pass:
+`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit 2ce3632, 11.3 min wall and 54.1 CPU minutes on 8 cores shared with other runs). These items pass:
 
 - drc, lvs and pex of puf_pair, puf_bitcell, puf_column, puf_rowdriver and puf_array8x8, where lvs of the array matches 920 devices and 37 ports with sizes;
 - drc and pex of puf_tap and puf_guard;
-- the binding row pattern, with 0 errors at tt, ss_cold and ff_hot;
-- the project rows of the bit cell and of SRAM mode (sram_margin 1.250, 1.264 and 1.253, pattern_read_margin 1.286, 1.284 and 1.359 at tt, ss_cold and ff_hot, split_against_hand 0.833 at tt);
-- all four planted faults.
+- the binding rows pattern (0 errors at tt, ss_cold and ff_hot), reset_to_resolved (worst 1.777, 4.782 and 1.421 ns), ones_fraction (0.4777) and inter_hd (50.12 percent);
+- the project rows of the bit cell, of SRAM mode (sram_margin, pattern_read_margin, split_against_hand) and of the evaluation (reset_residual, cycle_against_hand), and the goal on spec.reset_residual;
+- all six planted faults.
 
 | Fault | Patch | Caught by | Figure |
 |---|---|---|---|
@@ -356,10 +484,50 @@ The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) put
 | storage_bitline_short_lvs | Metal1 strap and Via1 joining Q to BL in the bit cell | lvs:puf_array8x8 | 285 nets in the layout against 349 in the schematic |
 | storage_bitline_short_pattern | the same | spec:pattern | 124 errors at each of tt, ss_cold and ff_hot |
 | guard_ring_removed | the tiler leaves the ring out | `make check-layout` | "no closed substrate-tie ring" |
+| nor_pulldown_doubled | XNQ of puf_pair 1.0 um wide | spec:ones_fraction | 0.2664 |
+| storage_stub | Metal2 stub of 0.06 um on Q | spec:ones_fraction | 0.4199 |
 
-The pattern bench still prints its figures on the faulty array, so the short is caught by its figure, not by a crash. The lvs items of puf_tap and puf_guard are open as 'tool:' rows of signoff/pending, because signoff refuses lvs on a cell whose schematic holds no device. The lvs of puf_array8x8, with every tap and ring piece in place, and the structural check stand in for them. The other rows of the specification are open under signoff/pending because their benches (eval, pair, noise, trim) are later steps. The stretch row cell_area is printed as missed.
+The pattern and eval benches still print their figures on a faulty array, so every fault is caught by its figure, not by a crash. The lvs items of puf_tap and puf_guard are open as 'tool:' rows of signoff/pending, because signoff refuses lvs on a cell whose schematic holds no device. The lvs of puf_array8x8, with every tap and ring piece in place, and the structural check stand in for them. The rows raw_ber, kept_alg3 and noise_sigma are open under signoff/pending because their benches (noise, trim) are later steps. The stretch row cell_area is printed as missed, and energy_per_eval as met.
+
+A goal of signoff reads only the figures of the run, and a bench figure reaches the run only as the worst value of a row. The residual is therefore held by the project row reset_residual in every sample, and the goal bounds spec.reset_residual, the worst of them.
 
 The pending list names every open specification row on its own, so a project row that regresses fails CI. A copy of commit 10f883a with tests/faults/pmos_strip_lowered.patch applied was run through the whole sign-off beside the lock. lock passed, decision_bias failed at ff_hot with -258.1 nA, no pending row covered it, and the run ended in SIGNOFF FAIL with exit status 1.
+
+After the sign-off, `make test` runs bench/ones.tcl and tests/check/responses.py on the eval and pair runs at tt (section Power-up evaluation), and fails when either fails.
+
+## Budget
+
+CI must end within 60 minutes on 2 cores, and signoff runs the samples of a bench side by side, one a core, so CI is held to 100 CPU minutes. The plan's table was built on about 9 ms a time point, measured on the array with ideal drivers. The cost a point of the extracted array with its periphery was measured again by `tclsh bench/study/point_cost.tcl -dir FOLDER` (one sample, seed 1, one thread, two passes on the 8-core machine while other runs shared it). The transient time is taken over the accepted points, and the operating point at t = 0 (1.0 to 1.4 s) and the load of the netlist and models (2.1 to 2.9 s) are paid once a run.
+
+| Corner | Sources | Step cap | Window | Points | ms a point |
+|---|---|---|---|---|---|
+| tt | none | 18 ps | 2 ns | 124 | 17.9 to 19.8 |
+| tt | 64 differential PWL currents on one 18 ps grid | 18 ps | 2 ns | 505 | 20.1 to 20.2 |
+| tt | none | 10 ps | 2 ns | 212 | 21.5 to 25.3 |
+| ss_cold | none | 112 ps | 6 ns | 73 | 25.0 to 28.4 |
+| ss_cold | 64 differential PWL currents on one 112 ps grid | 112 ps | 6 ns | 253 | 48.9 to 51.9 |
+| ss_cold | none | 10 ps | 6 ns | 612 | 17.3 to 21.4 |
+
+Note two costs of the noise sources. ngspice restarts its step at about 1 ps after every PWL breakpoint, so a run with sources takes about 4.5 points for every grid interval, four times the points of the same run without them. At ss_cold the sparse solver also takes a much worse pivot order with the sources in place (29877 fill-ins against 3302), which doubles the cost a point.
+
+The table below is rebuilt from these costs. Measured lines come from the whole signoff run of commit 2ce3632, as the sum of the ngspice times of their runs. The noise line is estimated for 40 evaluations a sample of about 0.5 ns at tt, each about 125 points at 20 ms, with one netlist load and one tau run a sample.
+
+| Item | Runs in CI | Each | CPU minutes | Plan |
+|---|---|---|---|---|
+| Layout build, drc, lvs, pex, structural check | all cells and the block | | 0.6 | 5 |
+| Bit cell benches | cell and bias at 3 corners, latch 40 samples | | 1.7 | 2 |
+| sram and pattern | 3 corners each | 11 s and 65 to 75 s | 4.6 | 5 |
+| eval | 40 samples at tt, ss_cold and ff_hot | 9.4, 15.6 and 7.3 s | 21.6 | 9 |
+| pair | 40 samples at tt | 20.5 s | 13.7 | 4 |
+| Faults | pmos_strip_lowered 1.1, nor_pulldown_doubled 5.4, storage_stub 5.4, storage_bitline_short 3.4, builds | | 15.5 | 13 |
+| Own tests and readers | tests/all.tcl, bench/ones.tcl, tests/check/responses.py | | about 3 | 6 |
+| Measured so far | | | 60.7 | |
+| noise (step 4, estimate) | 40 samples at tt | about 106 s | about 71 | 30 |
+| trim (step 5, the plan's estimate, not measured again) | 40 samples at tt | 37 s | 25 | 25 |
+| Views (step 6, the plan's estimate) | characterisation at 3 corners, Icarus | | about 3 | |
+| Total | | | about 160 | 99 |
+
+The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget, but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
 
 ## Run times
 
@@ -381,7 +549,12 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | pattern bench, one corner (tt 82 s, ss_cold 87 s, ff_hot 71 s) | 71 to 87 s | 71 to 87 s |
 | Fault storage_bitline_short_pattern (three pattern runs of 63 to 83 s) | 139 s | about 220 s |
 | Faults storage_bitline_short_lvs, guard_ring_removed and pmos_strip_lowered (builds of 1 to 2 s) | 5, 3 and 53 s | |
+| eval bench, one run (tt 9.4 s, ss_cold 15.6 s, ff_hot 7.3 s on average, commit 2ce3632) | 7 to 16 s | 7 to 16 s |
+| pair bench, one run at tt (commit 2ce3632) | 20.5 s | 20.5 s |
+| eval bench, one run with wire resistance (parasitics "rc") at tt (not in CI) | 218 to 285 s | 218 to 285 s |
+| Faults nor_pulldown_doubled and storage_stub (40 eval runs at tt each, commit 2ce3632) | | 5.4 min each |
 | Whole `signoff run signoff/puf8x8.toml` (commit eacb029) | 3.9 min | 13.0 min |
+| Whole `signoff run signoff/puf8x8.toml` (commit 2ce3632, 8 cores shared with other runs) | 11.3 min | 54.1 min |
 | cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
 | bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
 | pattern and sram benches at the six corners outside CI, one run each (not in CI) | 70 to 78 s and about 25 s a run | |
@@ -389,4 +562,4 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | tests/bias_sim.test (three bisections) on 2 cores | 69 s | |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 8012ba7 beside a read-only copy of shared/, empty HOME | 8.9 min | 13.2 min |
 
-Against the plan's budget table, the pattern line (5 CPU minutes) holds the pattern bench at three corners, 4.0 CPU minutes, and the sram bench adds 1.3. The storage_bitline_short fault costs about 3.7 CPU minutes of the 13 planned for all faults. The CI total is 13.2 CPU minutes against the 100 of the budget. The benches of later steps (eval, pair, noise, trim and their fault re-runs) are not measured yet. Note that tau at ss_cold (336 ps) is far above the 25 ps that the plan's noise-bench estimate assumed, so the noise and trim budgets must be worked out again from it before step 4.
+The budget of CI against these times is in the section Budget.
