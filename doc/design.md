@@ -527,7 +527,7 @@ The table below is rebuilt from these costs. Measured lines come from the whole 
 | Views (step 6, the plan's estimate) | characterisation at 3 corners, Icarus | | about 3 | |
 | Total | | | about 160 | 99 |
 
-The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget, but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
+The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget (the whole CI of commit efdfe00 took 46.6 CPU minutes and 25.7 minutes on 2 cores, section Run times), but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
 
 ## Run times
 
@@ -561,5 +561,6 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | `tclsh tests/all.tcl` on 2 cores, inside CI | 106 s | |
 | tests/bias_sim.test (three bisections) on 2 cores | 69 s | |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 8012ba7 beside a read-only copy of shared/, empty HOME | 8.9 min | 13.2 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit efdfe00 beside a read-only copy of shared/, empty HOME (sign-off rows 995 s, faults 431 s, tests 103 s) | 25.7 min | 46.6 min |
 
-The budget of CI against these times is in the section Budget.
+The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The budget of CI against these times is in the section Budget.
