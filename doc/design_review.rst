@@ -620,7 +620,10 @@ array was signed off.
      - The bound is restated as 55 um of Metal2 (about 24 ohms at the
        extraction's 88 milliohms a square), still small against device
        resistances of kilohms. The rc run at tt stays the check.
-     - Open, step 3 (the rc run of puf_array8x8 at tt)
+     - Closed in step 3. One eval run of 4 samples and one pattern run at
+       tt on the rc extraction moved the cycle by at most 6 percent and the
+       bitline split by 4 percent, with 0 pattern errors (doc/design.md,
+       section Wire resistance)
 
 Review of SRAM mode
 -------------------

@@ -189,6 +189,22 @@ Every leaf is drawn in a Magic run of its own, which writes only its GDS and rec
 
 Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. tests/structure.test draws a two-by-three array and faulty variants of it and of the pair, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
 
+### Wire resistance
+
+The blocks are extracted with capacitance only. Array lines run up to 55 um of Metal2, about 24 ohms, against device resistances of kilohms, and one run of each array bench at tt with wire resistance ("rc", 6288 resistors in the extracted array) checks this. The configuration takes the array's parasitics from a variable, so `signoff sim signoff/puf8x8.toml eval --corner tt --samples 4 -D parasitics=rc` runs the eval bench on the rc netlist. The pattern bench with rc ran past signoff's time-out of 30 minutes, so it was run directly (`tclsh bench/pattern.tcl -corner tt -netlist FILE -dir FOLDER` on the netlist that `signoff extract signoff/puf8x8.toml puf_array8x8 -D parasitics=rc` wrote). Both runs used the layout of commit 2ce3632 and are not part of CI.
+
+| Figure at tt | c | rc |
+|---|---|---|
+| cycle_ns, samples 1 to 4 | 1.601, 1.549, 1.621, 1.506 | 1.507, 1.574, 1.548, 1.504 |
+| Bits that differ from the c response, samples 1 to 4 | | 0, 1, 2, 0 of 64 |
+| energy_fj, samples 1 to 4 | 18.45, 18.49, 18.57, 18.30 | 18.21, 18.33, 18.34, 18.13 |
+| Pattern errors | 0 | 0 |
+| Pattern least split | 210.6 mV | 201.5 mV |
+| Pattern worst read to 0.1 vdd | 116.6 ps | 119.4 ps |
+| pattern_read_margin | 1.286 | 1.256 |
+
+The cycle moves by -94 to +25 ps (at most 6 percent), the bitline split by 4 percent and the read by 2.4 percent, so the capacitance-only extraction stands for the binding rows. The three bits that change are cells whose decision is set by a few nA, which any added detail of the extraction can move. An eval run with rc takes 218 to 285 s and the pattern run took 62 minutes, against 7 to 16 s and about 70 s with capacitance only.
+
 ## SRAM mode
 
 The array is used as ordinary SRAM through its own pins. RST is held low. Every operation takes one cycle of four phases, the same for a write and a read.
@@ -527,7 +543,7 @@ The table below is rebuilt from these costs. Measured lines come from the whole 
 | Views (step 6, the plan's estimate) | characterisation at 3 corners, Icarus | | about 3 | |
 | Total | | | about 160 | 99 |
 
-The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget (the whole CI of commit efdfe00 took 46.6 CPU minutes and 25.7 minutes on 2 cores, section Run times), but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
+The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget (the whole CI of commit a4e086c took 49.7 CPU minutes and 27.3 minutes on 2 cores, section Run times), but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
 
 ## Run times
 
@@ -562,5 +578,6 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | tests/bias_sim.test (three bisections) on 2 cores | 69 s | |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 8012ba7 beside a read-only copy of shared/, empty HOME | 8.9 min | 13.2 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit efdfe00 beside a read-only copy of shared/, empty HOME (sign-off rows 995 s, faults 431 s, tests 103 s) | 25.7 min | 46.6 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit a4e086c beside a read-only copy of shared/, empty HOME (sign-off rows 1019 s, faults 528 s, tests 80 s) | 27.3 min | 49.7 min |
 
-The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The budget of CI against these times is in the section Budget.
+The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The CI run of commit a4e086c, with those logs committed, exited 0 with 566 tests passed, all six faults caught and SIGNOFF OPEN. The budget of CI against these times is in the section Budget.
