@@ -45,22 +45,6 @@ proc evaluation::stored {row column} {
     return [expr {($row + $column) % 2}]
 }
 
-# Pin nodes of one instance in the port order of the block
-# Control pins are shared, and every instance has bitlines of its own.
-proc evaluation::pins {suffix} {
-    variable rows
-    variable columns
-    set pins rst
-    for {set row 0} {$row < $rows} {incr row} { lappend pins sel$row }
-    lappend pins pre_n we
-    for {set column 0} {$column < $columns} {incr column} { lappend pins d$column }
-    foreach name {bl blb} {
-        for {set column 0} {$column < $columns} {incr column} { lappend pins $name$suffix$column }
-    }
-    lappend pins vdd 0
-    return $pins
-}
-
 # Storage node probes of every instance, q then qb of each cell in row-major order
 proc evaluation::probes {instances} {
     variable rows
@@ -112,7 +96,7 @@ proc evaluation::testbench {instances width vdd} {
     # Place the arrays with stored checkerboards
     set terms {}
     foreach instance $instances suffix [suffixes [llength $instances]] {
-        lappend lines "$instance [join [pins $suffix]] puf_array8x8"
+        lappend lines "$instance [join [spice::array_pins $rows $columns $suffix]] puf_array8x8"
         set conditions {}
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {

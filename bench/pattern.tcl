@@ -132,17 +132,10 @@ proc pattern::testbench {sources} {
     set sources [string trim $sources]
     variable rows
     variable columns
-    set pins rst
-    for {set row 0} {$row < $rows} {incr row} { lappend pins sel$row }
-    lappend pins pre_n we
-    foreach name {d bl blb} {
-        for {set column 0} {$column < $columns} {incr column} { lappend pins $name$column }
-    }
-    lappend pins vdd 0
     return "VDD vdd 0 {vdd}
 VRST rst 0 0
 $sources
-XDUT [join $pins] puf_array8x8"
+XDUT [join [spice::array_pins $rows $columns]] puf_array8x8"
 }
 
 # Find when a bit's split in its expected sense first reaches a level after a time

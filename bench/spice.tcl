@@ -123,6 +123,20 @@ proc spice::copy_spiceinit {dir} {
     set ::env(PDK) ihp-sg13g2
 }
 
+# Pin nodes of puf_array8x8 in its port order
+# Every instance gets bitline nodes of its own through the suffix, and the other pins are shared.
+proc spice::array_pins {rows columns {suffix ""}} {
+    set pins rst
+    for {set row 0} {$row < $rows} {incr row} { lappend pins sel$row }
+    lappend pins pre_n we
+    for {set column 0} {$column < $columns} {incr column} { lappend pins d$column }
+    foreach name {bl blb} {
+        for {set column 0} {$column < $columns} {incr column} { lappend pins $name$suffix$column }
+    }
+    lappend pins vdd 0
+    return $pins
+}
+
 # Write a deck around a body and a control block
 proc spice::deck {run name title body control} {
     set path [file join [dict get $run dir] $name.sp]

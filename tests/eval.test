@@ -70,6 +70,11 @@ test testbench-pins {each instance has 37 pins and bitlines of its own} -body {
         [lindex [lindex $lines 0] 20] [lindex [lindex $lines 1] 20]
 } -result {{37 37} bla0 blb0}
 
+test array-pins {the pins follow the port order of the block, with the suffix on the bitlines only} -body {
+    set pins [spice::array_pins 8 8 a]
+    list [llength $pins] [lrange $pins 0 1] [lrange $pins 9 11] [lindex $pins 19] [lindex $pins 27] [lrange $pins end-1 end]
+} -result {37 {rst sel0} {pre_n we d0} bla0 blba0 {vdd 0}}
+
 test testbench-rst {RST has its 30 ps edges at the pulse times} -body {
     set text [evaluation::testbench XDUT 1e-9 1.2]
     regexp -line {^VRST rst 0 pwl\((.*)\)$} $text -> points

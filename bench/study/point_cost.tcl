@@ -103,18 +103,11 @@ proc point_cost::testbench {noise} {
     variable rows
     variable columns
     variable edge
-    set pins rst
-    for {set row 0} {$row < $rows} {incr row} { lappend pins sel$row }
-    lappend pins pre_n we
-    foreach name {d bl blb} {
-        for {set column 0} {$column < $columns} {incr column} { lappend pins $name$column }
-    }
-    lappend pins vdd 0
     set lines [list "VDD vdd 0 {vdd}" "VRST rst 0 pwl(0 {vdd} [format %.6g $edge] 0)" \
         "VPRE pre_n 0 0" "VWE we 0 0"]
     for {set row 0} {$row < $rows} {incr row} { lappend lines "VSEL$row sel$row 0 0" }
     for {set column 0} {$column < $columns} {incr column} { lappend lines "VD$column d$column 0 0" }
-    lappend lines "XDUT [join $pins] puf_array8x8"
+    lappend lines "XDUT [join [spice::array_pins $rows $columns]] puf_array8x8"
     if {$noise ne ""} { lappend lines $noise }
     return [join $lines \n]
 }
