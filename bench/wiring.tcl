@@ -1,9 +1,9 @@
 # Wiring balance of the storage nodes
 
-namespace eval balance {}
+namespace eval wiring {}
 
 # Sum the wiring capacitance of each net in an extracted netlist, in F
-proc balance::totals {path} {
+proc wiring::totals {path} {
     if {![file readable $path]} {
         error "netlist $path cannot be read"
     }
@@ -31,7 +31,7 @@ proc balance::totals {path} {
 }
 
 # Figures of Q against QB, in aF
-proc balance::figures {path} {
+proc wiring::figures {path} {
     set totals [totals $path]
     foreach net {Q QB} {
         if {![dict exists $totals $net]} {
@@ -44,10 +44,10 @@ proc balance::figures {path} {
 }
 
 
-if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {
+if {[info exists argv0] && [file tail $argv0] eq "wiring.tcl"} {
     set path [lindex [concat $argv build/extracted/puf_bitcell.spice] 0]
-    if {[catch {balance::figures $path} result]} {
-        puts stderr "balance: $result"
+    if {[catch {wiring::figures $path} result]} {
+        puts stderr "wiring: $result"
         exit 1
     }
     dict for {name value} $result { puts [format "%s = %.2f" $name $value] }

@@ -61,7 +61,7 @@ Each was made by `signoff sim signoff/puf8x8.toml bias --corner CORNER`. An earl
 
 tests/bias_sim.test runs the same bisection on the schematic cell, which is symmetric by construction, and on copies with 20 and 40 aF added to QB. It holds the plain cell under 0.5 nA (measured -0.015 nA), the sense of the shift (a load on QB needs current drawn out of Q, measured -80.9 nA for 20 aF) and its proportion (-161.1 nA for 40 aF).
 
-`tclsh bench/balance.tcl` sums the wiring of the extracted cell:
+`tclsh bench/wiring.tcl` sums the wiring of the extracted cell:
 
 | Figure | Value |
 |---|---|
@@ -400,7 +400,7 @@ Both faults of the evaluation are caught by the ones_fraction row, re-run over t
 
 The doubled pull-down of Q lets QB win, so the fraction falls, which is the sense expected of the labels. The bias bench on the faulty bit cell reads +478.3 nA at tt against a limit of 20 nA (a run in a scratch clone, not part of CI), so decision_bias would catch it too.
 
-The stub size was found by runs. `tests/cases/stub_study/make_stub.tcl LENGTH` writes the patch for a length, and each length was applied to a clone, built, extracted and run with `signoff sim signoff/puf8x8.toml eval --corner tt --samples 40`. The added capacitance is the sum of every capacitor on Q in the extracted bit cell (`tclsh bench/balance.tcl`) minus that of the sound cell (1577.64 aF), and the flip-current shift is the bias bench's figure minus that of the sound cell (-1.15 nA).
+The stub size was found by runs. `tests/cases/stub_study/make_stub.tcl LENGTH` writes the patch for a length, and each length was applied to a clone, built, extracted and run with `signoff sim signoff/puf8x8.toml eval --corner tt --samples 40`. The added capacitance is the sum of every capacitor on Q in the extracted bit cell (`tclsh bench/wiring.tcl`) minus that of the sound cell (1577.64 aF), and the flip-current shift is the bias bench's figure minus that of the sound cell (-1.15 nA).
 
 | Stub | Added on Q | Flip-current shift | Ones fraction, mean of 40 | Caught |
 |---|---|---|---|---|
