@@ -74,18 +74,24 @@ proc evaluation::least {terms} {
 }
 
 # Testbench around one or more instances of the array
-proc evaluation::testbench {instances width vdd} {
+# A start from stored data pulses RST, and a start from reset holds RST high from the operating point.
+proc evaluation::testbench {instances width vdd {start stored}} {
     variable rows
     variable columns
     variable edge
+    if {$start ni {stored reset}} { error "start '$start' is neither stored nor reset" }
     set pulse [pulse $width]
     set lines [list "VDD vdd 0 {vdd}"]
 
     # Drive RST and hold the other pins
+    if {$start eq "stored"} {
+        set levels [list 0 0 [dict get $pulse rise_start] 0 [expr {[dict get $pulse rise_start] + $edge}] 1 \
+            [dict get $pulse fall_start] 1 [dict get $pulse fall_end] 0]
+    } else {
+        set levels [list 0 1 [dict get $pulse fall_start] 1 [dict get $pulse fall_end] 0]
+    }
     set points {}
-    foreach {time level} [list 0 0 [dict get $pulse rise_start] 0 \
-            [expr {[dict get $pulse rise_start] + $edge}] 1 \
-            [dict get $pulse fall_start] 1 [dict get $pulse fall_end] 0] {
+    foreach {time level} $levels {
         lappend points [format %.6g $time] [expr {$level ? "{vdd}" : 0}]
     }
     lappend lines "VRST rst 0 pwl([join $points])"
@@ -107,7 +113,7 @@ proc evaluation::testbench {instances width vdd} {
                 lappend terms "abs(v($q)-v($qb))"
             }
         }
-        lappend lines ".ic [join $conditions]"
+        if {$start eq "stored"} { lappend lines ".ic [join $conditions]" }
     }
 
     # Carry the least split of all pairs on one node
