@@ -289,6 +289,7 @@ foreach {case text} {
     hd_off_by_one {hd_percent = 46.875 gives 30 counts, the responses hold 29}
     sample_missing {2 run folders of corner tt, expected 3, tt_sample_2 missing}
     sample_extra {4 run folders of corner tt, expected 3}
+    sample_renamed {eval: tt_sample_2 missing}
     hd_halved {-13.86 standard errors}
     hd_high_past {4.16 standard errors}
     hd_low_past {-4.16 standard errors}

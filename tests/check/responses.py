@@ -31,6 +31,7 @@ EXPECTED = {
     "hd_off_by_one": "hd_percent",
     "sample_missing": "tt_sample_2",
     "sample_extra": "4 run folders",
+    "sample_renamed": "tt_sample_2",
     "hd_halved": "standard errors",
     "hd_high_inside": None,
     "hd_high_past": "standard errors",

@@ -157,6 +157,11 @@ lassign [lindex $pairs 0] first second
 writeCase sample_extra [logs sample_extra $responses $pairs [list \
     {pair tt_sample_4} [pairLog sample_extra "tt, sample 4" $first $second]]]
 
+# Move sample 2 to a fourth folder, so the count still matches
+writeCase sample_renamed [logs sample_renamed $responses $pairs [list \
+    {eval tt_sample_2} - \
+    {eval tt_sample_4} [evalLog sample_renamed "tt, sample 4" [lindex $responses 1]]]]
+
 # Pairs of p = 0.5, so 2p(1-p) is 50 % and the mean hd sits the given standard errors away
 # 14 16 18 halves the hd (-13.9 se), and the other triples lie at +-3.93 and +-4.16 se.
 foreach {case counts} {
