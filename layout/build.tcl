@@ -75,7 +75,8 @@ if {[catch {
             kp::write_netlist $plan [file join $root schematic] [file join $spice_dir $block.spice]
         }
         puts "build: $block is [dict get $record width] by [dict get $record height] um\
-            with [dict get $record pairs] pairs and [dict get $record ring_segments] ring segments"
+            with [dict get $record pairs] pairs, [dict get $record ring_segments] ring segments\
+            and [dict get $record edge_loads] edge loads"
     }
     foreach cell $written {
         load $cell

@@ -3,6 +3,8 @@
 namespace eval kp::record {
     # Cell of the matched pair, counted by the structural check
     variable pair_cell puf_pair
+    # Name of the edge load cells, followed by their length in nm
+    variable load_cell puf_qb_load
 }
 
 # Matched pairs inside a drawn cell, counted through its subcells

@@ -12,11 +12,17 @@ namespace eval kp::tiler {
         puf_guard_v      edge_v \
     ]
     variable roles {bit row column tap corner edge_h edge_v}
-    variable plan_keys {name rows columns test_columns leaves}
+    variable plan_keys {name rows columns test_columns leaves edge_loads}
+    variable sides {left right}
     # Largest row or column count the tiler accepts
     variable max_size 64
+    # Widening of the QB strap by an edge load, in um
+    # It is kept narrower than the room to BLB allows, because its coupling to R
+    # grows with its width, and a narrow, long widening adds the least of it.
+    variable load_width 0.07
 }
 
+source [file join [file dirname [file normalize [info script]]] rules.tcl]
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 # Read a plan file into a dict, comments and blank lines dropped
@@ -41,7 +47,8 @@ proc kp::read_plan {path} {
 
 # Check a plan and return it with every value in canonical form
 proc kp::check_plan {plan} {
-    namespace upvar ::kp::tiler library library roles roles plan_keys plan_keys max_size max_size
+    namespace upvar ::kp::tiler library library roles roles plan_keys plan_keys max_size max_size \
+        sides sides
     if {[catch {dict size $plan}]} {
         error "plan is not a list of keys and values"
     }
@@ -94,6 +101,37 @@ proc kp::check_plan {plan} {
         error "test columns need the puf_skew leaf, which is not drawn yet"
     }
     dict set plan test_columns $tests
+
+    # Edge loads, a length in um on each side
+    set loads [dict get $plan edge_loads]
+    if {[catch {dict size $loads}]} {
+        error "edge_loads must be a list of sides and lengths"
+    }
+    foreach side [dict keys $loads] {
+        if {$side ni $sides} {
+            error "edge_loads name an unknown side '$side'"
+        }
+    }
+    set grid_nm [expr {round([dict get $::kp::rules grid] * 1000)}]
+    foreach side $sides {
+        if {![dict exists $loads $side]} {
+            error "edge_loads lack the side '$side'"
+        }
+        set length [dict get $loads $side]
+        if {![string is double -strict $length] || $length < 0} {
+            error "edge load '$length' on the $side is not a length"
+        }
+        set nm [expr {round($length * 1000.0)}]
+        if {abs($length * 1000.0 - $nm) > 1e-6 || $nm % $grid_nm != 0} {
+            error "edge load $length on the $side is off the [dict get $::kp::rules grid] um grid"
+        }
+        dict set loads $side [format %.3f [expr {$nm / 1000.0}]]
+    }
+    # The last column's Q is the outer node only when that column is mirrored.
+    if {$columns % 2 && [dict get $loads right] > 0} {
+        error "an edge load on the right needs an even column count, so that the last column is mirrored"
+    }
+    dict set plan edge_loads $loads
 
     # Leaves
     set leaves [dict get $plan leaves]
@@ -237,6 +275,38 @@ proc kp::floorplan {plan} {
     dict create width [expr {$right + $ring}] height [expr {$top + $ring}] placements $placements
 }
 
+# Metal2 of an edge load, {x1 y1 x2 y2} in um in the bit cell's frame
+# The QB strap is widened towards BLB over a run of the given length from its
+# lower end. A run shorter than M2.a would make a step narrower than M2.a.
+proc kp::load_rect {length} {
+    namespace upvar ::kp::pair node_x node_x contact_y contact_y
+    namespace upvar ::kp::bitcell access_y access_y bitline bitline
+    namespace upvar ::kp::tiler load_width load_width
+    set half_via [expr {[rule V1.cut] / 2.0}]
+    set low [expr {$access_y - $half_via - [rule M2.c1]}]
+    set high [expr {$contact_y + $half_via + [rule M2.c1]}]
+    set right [expr {$node_x + $half_via + $load_width}]
+    if {$right > [lindex $bitline 0] - [rule M2.b] + 1e-6} {
+        error [format "edge load width %.3f um leaves less than M2.b to BLB" $load_width]
+    }
+    if {$length < [rule M2.a] - 1e-6} {
+        error [format "edge load %.3f um is shorter than M2.a (%.3f um)" $length [rule M2.a]]
+    }
+    if {$length > $high - $low + 1e-6} {
+        error [format "edge load %.3f um is longer than the QB strap (%.3f um)" $length [expr {$high - $low}]]
+    }
+    lmap value [list [expr {$node_x - $half_via}] $low $right [expr {$low + $length}]] {
+        format %.3f $value
+    }
+}
+
+# Draw the shapes-only cell of one edge load, with the bit cell's outline
+proc kp::draw_edge_load {cell length bit} {
+    begin $cell
+    rect m2 {*}[load_rect $length]
+    outline {*}[leaf_outline $bit]
+}
+
 # Shape of a leaf on a layer that holds a point, {l b r t} in um
 proc kp::shape_at {cell layer x y} {
     set xn [expr {round($x * 1000)}]
@@ -290,16 +360,36 @@ proc kp::tile {plan} {
     set rows [dict get $plan rows]
     set columns [dict get $plan columns]
 
+    # Edge load cells, one for each length in use
+    set bit [dict get $leaves bit]
+    set load_cells [dict create]
+    foreach side {left right} column [list 0 [expr {$columns - 1}]] {
+        set length [dict get $plan edge_loads $side]
+        if {$length == 0} continue
+        set load_cell [format %s_%d $::kp::record::load_cell [expr {round($length * 1000)}]]
+        if {$load_cell ni [dict values $load_cells]} {
+            draw_edge_load $load_cell $length $bit
+        }
+        dict set load_cells $column $load_cell
+    }
+
     begin $name
     set placed [dict create]
     set ring_cells [list [dict get $leaves corner] [dict get $leaves edge_h] [dict get $leaves edge_v]]
     set segments 0
+    set loads 0
     foreach placement [dict get $plan_layout placements] {
         lassign $placement leaf instance x y orient
         place_at $leaf $instance $x $y $orient
         dict set placed $instance [lindex [dict get $::kp::instances $name] end]
         if {$leaf in $ring_cells} {
             incr segments
+        }
+
+        # An edge load lies over its bit cell, placed the same way
+        if {[regexp {^bit_(\d+)_(\d+)$} $instance -> r c] && [dict exists $load_cells $c]} {
+            place_at [dict get $load_cells $c] load_${r}_$c $x $y $orient
+            incr loads
         }
     }
 
@@ -331,6 +421,7 @@ proc kp::tile {plan} {
 
     dict create kind block pairs [count_pairs $name] ring_segments $segments \
         pair_cell $::kp::record::pair_cell ring_cells $ring_cells \
+        edge_loads $loads load_cells [lsort -unique [dict values $load_cells]] \
         width [format %.3f [dict get $plan_layout width]] \
         height [format %.3f [dict get $plan_layout height]]
 }

@@ -66,6 +66,35 @@ test test-column-skew {a test column in range needs the skew leaf} -body {
     with test_columns {7}
 } -returnCodes error -result {test columns need the puf_skew leaf, which is not drawn yet}
 
+# Edge loads
+test edge-loads-zero {lengths of zero are accepted and written in um} {
+    dict get [with edge_loads {right 0 left 0.0}] edge_loads
+} {right 0.000 left 0.000}
+test edge-loads-side-missing {edge loads without the right side stop the tiler} -body {
+    with edge_loads {left 0.5}
+} -returnCodes error -result {edge_loads lack the side 'right'}
+test edge-loads-side-unknown {an edge load on an unknown side stops the tiler} -body {
+    with edge_loads {left 0.5 right 0.5 top 0.5}
+} -returnCodes error -result {edge_loads name an unknown side 'top'}
+test edge-loads-odd {edge loads that are no list of pairs stop the tiler} -body {
+    with edge_loads {left 0.5 right}
+} -returnCodes error -result {edge_loads must be a list of sides and lengths}
+test edge-loads-word {an edge load in words stops the tiler} -body {
+    with edge_loads {left half right 0}
+} -returnCodes error -result {edge load 'half' on the left is not a length}
+test edge-loads-negative {a negative edge load stops the tiler} -body {
+    with edge_loads {left 0 right -0.1}
+} -returnCodes error -result {edge load '-0.1' on the right is not a length}
+test edge-loads-grid {an edge load off the grid stops the tiler} -body {
+    with edge_loads {left 0.502 right 0}
+} -returnCodes error -result {edge load 0.502 on the left is off the 0.005 um grid}
+test edge-loads-right-odd {a right edge load with an odd column count stops the tiler} -body {
+    kp::check_plan [dict replace $good columns 7]
+} -returnCodes error -result {an edge load on the right needs an even column count, so that the last column is mirrored}
+test edge-loads-left-odd {a left edge load alone suits an odd column count} {
+    dict get [kp::check_plan [dict replace $good columns 7 edge_loads {left 1.02 right 0}]] edge_loads
+} {left 1.020 right 0.000}
+
 # Leaves and keys
 test leaf-unknown {an unknown leaf stops the tiler} -body {
     with leaves [dict replace [dict get $good leaves] bit puf_bitcel]
