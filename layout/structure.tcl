@@ -9,6 +9,8 @@ namespace eval kp::structure {
         metal2 {metal2 via1}]
     variable supplies {VDD VSS}
     variable record_keys {kind pairs ring_segments pair_cell ring_cells}
+    # Keys that a record without edge loads may leave out, with their values then
+    variable optional_keys {edge_loads 0 load_cells {}}
 }
 
 # Text of a file, or an error with the given message when it is missing
@@ -41,7 +43,12 @@ proc kp::read_record {path} {
             error "record $path lacks $key"
         }
     }
-    foreach key {pairs ring_segments} {
+    dict for {key value} $::kp::structure::optional_keys {
+        if {![dict exists $record $key]} {
+            dict set record $key $value
+        }
+    }
+    foreach key {pairs ring_segments edge_loads} {
         set value [dict get $record $key]
         if {![string is integer -strict $value] || $value < 0} {
             error "record $path gives $key as '$value'"
@@ -476,6 +483,17 @@ proc kp::check_loaded {gds cell record} {
         }
     }
 
+    # Edge loads
+    set loads 0
+    foreach use [dict get $mags $cell uses] {
+        if {[lindex $use 0] in [dict get $record load_cells]} {
+            incr loads
+        }
+    }
+    if {$loads != [dict get $record edge_loads]} {
+        error "$cell: found $loads edge loads where the record has [dict get $record edge_loads]"
+    }
+
     # Closed ring around every device
     set flat ${cell}__flat
     load $cell -silent
@@ -509,5 +527,5 @@ proc kp::check_loaded {gds cell record} {
         set more [expr {[llength $unjoined] - 1}]
         error "$cell: [lindex $unjoined 0][expr {$more > 0 ? " and $more more" : ""}]"
     }
-    return "$summary, $segments ring segments, ring closed around [llength $devices] devices, supplies joined by metal"
+    return "$summary, $segments ring segments, $loads edge loads, ring closed around [llength $devices] devices, supplies joined by metal"
 }

@@ -54,6 +54,7 @@ set plan [kp::read_plan [file join $root tests cases tiler small.plan]]
 set array_record [kp::tile $plan]
 save puf_array2x3
 set array_base [variant array puf_array2x3 $array_record]
+set loads_low_base [variant loads_low puf_array2x3 [dict replace $array_record edge_loads 1]]
 set segments [dict get $array_record ring_segments]
 
 # Variants with a part taken away
@@ -75,6 +76,14 @@ select cell ring_corner_ur
 delete
 save puf_array2x3
 set corner_base [variant ring_corner puf_array2x3 [dict replace $array_record ring_segments [expr {$segments - 1}]]]
+
+kp::tile $plan
+save puf_array2x3
+select clear
+select cell load_1_0
+delete
+save puf_array2x3
+set load_base [variant load_missing puf_array2x3 $array_record]
 
 kp::tile $plan
 save puf_array2x3
@@ -122,11 +131,13 @@ puts "structure.test: running the check"
 
 # The tiler's record against a hand count: an inner width of 1.30 + 2.60 + 3 x 2.60
 # + 1.30 = 13.00 um takes 10 horizontal pieces a side, an inner height of
-# 10.96 + 2 x 5.48 = 21.92 um takes 8 vertical pieces a side, and 4 corners
+# 10.96 + 2 x 5.48 = 21.92 um takes 8 vertical pieces a side, and 4 corners.
+# The plan loads the left column only, one load a row.
 test structure-record-hand {the record of the two by three array agrees with a hand count} {
     list [dict get $array_record pairs] [dict get $array_record ring_segments] \
+        [dict get $array_record edge_loads] [dict get $array_record load_cells] \
         [dict get $array_record width] [dict get $array_record height]
-} {6 40 14.600 23.520}
+} {6 40 2 puf_qb_load_1020 14.600 23.520}
 
 # Clean layouts
 test structure-pair-pass {the drawn pair passes} {
@@ -134,7 +145,7 @@ test structure-pair-pass {the drawn pair passes} {
 } {0 {check-layout: pass puf_pair: 1 matched pairs with a dummy gate at each end, no ring expected (leaf)}}
 test structure-array-pass {a tiled two by three array passes} -body {
     check $array_base puf_array2x3
-} -match glob -result "0 {check-layout: pass puf_array2x3: 6 matched pairs with a dummy gate at each end, $segments ring segments, ring closed around * devices, supplies joined by metal}"
+} -match glob -result "0 {check-layout: pass puf_array2x3: 6 matched pairs with a dummy gate at each end, $segments ring segments, 2 edge loads, ring closed around * devices, supplies joined by metal}"
 
 # Missing, empty and unreadable layouts
 test structure-missing-file {a missing layout fails} -body {
@@ -169,6 +180,12 @@ test structure-ring-open {a ring with one segment left out fails as open when th
 test structure-ring-corner {a ring with one corner left out fails as open when the count agrees} -body {
     check $corner_base puf_array2x3
 } -match glob -result {1 {check-layout: FAIL puf_array2x3: no closed substrate-tie ring around the device at *}}
+test structure-load-missing {an array with one edge load left out fails on its count} {
+    check $load_base puf_array2x3
+} {1 {check-layout: FAIL puf_array2x3: found 1 edge loads where the record has 2}}
+test structure-load-record {a record with one edge load fewer than the layout fails} {
+    check $loads_low_base puf_array2x3
+} {1 {check-layout: FAIL puf_array2x3: found 2 edge loads where the record has 1}}
 test structure-ring-contact {a ring piece without a substrate contact fails} {
     check $contact_base puf_array2x3
 } {1 {check-layout: FAIL puf_array2x3: ring piece puf_guard_h has no substrate contact}}
