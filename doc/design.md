@@ -132,11 +132,35 @@ puf_array8x8 is tiled by layout/tiler.tcl from the plan layout/puf_array8x8.plan
 | Kit SRAM macro, 64x64 (RM_IHPSG13_1P_64x64, from its LEF outline) | 12.3 um2 per bit |
 | Ring pieces | 84 (4 corners, 2 x 20 horizontal, 2 x 20 vertical) |
 | Matched pairs | 64 |
+| Edge loads | 16, on the bit cells of columns 0 and 7 |
 | Devices (Magic's extraction, before parallel fingers are merged) | 936 |
 
 The periphery and the ring take 41 percent of the block, which is why the 8x8 array is larger per bit than either macro. The kit's macros are peers for area only and none of their cells is used.
 
 Taps sit at both ends of every row and at both ends of both strip tiers. None sits between the data columns or between the column cells. Every leaf with devices carries its own ties, so every diffusion lies within the latch-up distances without taps inside the array, and a tap between column cells would break the 2.60 um pitch that they share with the bit cells. This departs from the plan's text, which places taps between the column cells. The change was reviewed while the leaves were being drawn, and its findings were worked before the array was signed off (doc/design_review.rst, fourth round).
+
+### Edge loads
+
+In the first and the last column Q is the outer node. It faces the row driver or the end tap and couples to static nets there, where the Q of an inner cell couples to its neighbour's Q, which rises with it after R falls. Static nets are all but the R lines and the storage nodes, because the bitlines are held at VDD during an evaluation. In row 3 of the array without loads, Q carries 54.1 aF more static coupling than QB in column 0 and 44.0 aF more in column 7, against 15.5 aF in column 2.
+
+Every bit cell of these two columns therefore carries an edge load on QB. It is a cell of Metal2 only (puf_qb_load_N, where N is its run in nm), placed over the bit cell in the same orientation. It widens the Metal2 strap of QB by 0.07 um towards BLB over a run from the strap's lower end, and the plan sets the run of each side. Most of the added coupling goes to BLB (34.5 of 38.7 aF in row 3 of column 0), the rest to VSS, WL and VDD, a little to R and none to a storage node. A wider step would reach the same load over a shorter run, but its coupling to R grows with the width (5.1 aF for 42.3 aF of load at the full 0.145 um to M2.b from BLB, against 2.6 aF for 38.7 aF at 0.07 um). A run of 0 places no load, and the GDS is then the same as that of the array before the key existed.
+
+The changes of the coupling of QB in row 3 against the array without loads are below. Both sides give the same figures for the same run.
+
+| Run (um) | Static coupling added (aF) | Coupling to R added (aF) |
+|---|---|---|
+| 0.20 | 8.44 | 2.33 |
+| 0.40 | 15.87 | 2.39 |
+| 0.50 | 19.81 | 2.44 |
+| 0.745 | 28.80 | 2.53 |
+| 1.02 | 38.74 | 2.64 |
+| 1.20 | 45.94 | 2.72 |
+| 1.50 | 57.49 | 2.87 |
+| 1.76 | 66.04 | 2.97 |
+
+In row 0, next to the column-cell strip, every run adds about 1.2 aF more static coupling and 1.5 aF less coupling to R. The coupling of Q and to the storage nodes changes by at most 0.01 aF, and no sum of columns 1 to 6 changes. The plan's runs are 1.020 um on the left and 0.745 um on the right, which leave Q with 15.4 aF (column 0) and 15.2 aF (column 7) more static coupling than QB in row 3. They add 0.27 fF to the 15.13 fF of wiring of BLB[0] and 0.20 fF to that of BLB[7].
+
+To set a run again, you change edge_loads in the plan, run `make` and `signoff extract signoff/puf8x8.toml puf_array8x8`, and compare the new netlist with one of the array without loads by `tclsh bench/study/edge_coupling.tcl -base NETLIST build/extracted/puf_array8x8.spice`. It prints the static coupling, the coupling to R and the coupling to storage nodes of Q and QB in rows 0, 3 and 7 of columns 0 and 7, their changes, and the largest change in the other columns.
 
 ### Row frame
 
@@ -170,7 +194,7 @@ The same plan writes the block's netlist, schematic/puf_array8x8.spice, whose fi
 
 ### Plans
 
-A plan is a file of keys and values: name, rows, columns, test_columns and leaves (the cell that fills each role). The tiler stops with a message on a row or column count that is not a whole number from 1 to 64, a test column outside the columns or listed twice, an unknown key, role or leaf, or leaf sizes that do not add up to whole ring pieces. A plan with a test column stops because puf_skew is not drawn yet. The tiler accepts a row driver of one or two tap widths.
+A plan is a file of keys and values: name, rows, columns, test_columns, leaves (the cell that fills each role) and edge_loads (the run in um of the edge load on the left and on the right side). The tiler stops with a message on a row or column count that is not a whole number from 1 to 64, a test column outside the columns or listed twice, an unknown key, role, side or leaf, or leaf sizes that do not add up to whole ring pieces. It also stops on an edge load that is negative, no number or off the 5 nm grid, and on a load on the right with an odd column count, because the last column is then not mirrored and its Q faces the array. A run above 0 but shorter than 0.20 um (M2.a), or longer than the QB strap (1.76 um), stops the tiling. A plan with a test column stops because puf_skew is not drawn yet. The tiler accepts a row driver of one or two tap widths.
 
 ### Build
 
@@ -178,16 +202,17 @@ Every leaf is drawn in a Magic run of its own, which writes only its GDS and rec
 
 ### Structural check
 
-`make check-layout` judges the built layouts of puf_pair and puf_array8x8 in Magic, one Magic run a cell, against the record that the build wrote for each (build/layout/CELL.record). The tiler's record holds the pairs and ring pieces that it placed and the names of the pair and ring cells. The check fails when:
+`make check-layout` judges the built layouts of puf_pair and puf_array8x8 in Magic, one Magic run a cell, against the record that the build wrote for each (build/layout/CELL.record). The tiler's record holds the pairs, ring pieces and edge loads that it placed and the names of the pair, ring and load cells. The check fails when:
 
 - the record or the GDS is missing or does not parse, the GDS holds no such cell, or a cell of its hierarchy is empty;
 - the count of puf_pair instances differs from the record;
 - the leftmost or rightmost device of the extracted puf_pair is not a dummy (gate tied to its own diffusion), the pair does not hold exactly two active devices, or an end dummy shares no diffusion with the pair;
 - the count of ring pieces differs from the record, or a ring piece holds no substrate contact;
+- the count of edge loads (instances of the load cells in the block's top cell) differs from the record;
 - the space outside the block, flooded through every gap in the substrate-tie layers of the flattened block, reaches a device of its extraction;
 - a VDD or VSS label of any placed leaf is not joined to the block's own pin through Metal1, Metal2 and Via1 alone, or VDD and VSS are joined.
 
-Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. tests/structure.test draws a two-by-three array and faulty variants of it and of the pair, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
+Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. A record without the keys of the edge loads counts as one with none. tests/structure.test draws a two-by-three array with loads in its left column and faulty variants of it and of the pair, one of them with a load left out, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
 
 ### Wire resistance
 
