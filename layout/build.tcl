@@ -62,7 +62,7 @@ if {[catch {
         if {$cell in $written} {
             kp::write_record [file join $record_dir $cell.record] layout/build.tcl \
                 [dict create kind leaf pairs [kp::count_pairs $cell] ring_segments 0 \
-                    pair_cell $::kp::record::pair_cell ring_cells {}]
+                    pair_cell $::kp::record::pair_cell ring_cells {} edge_loads 0 load_cells {}]
         }
     }
     foreach block $blocks {

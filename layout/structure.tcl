@@ -8,9 +8,7 @@ namespace eval kp::structure {
         metal1 {metal1 ndiffc pdiffc psubdiffcont nsubdiffcont polycont via1} \
         metal2 {metal2 via1}]
     variable supplies {VDD VSS}
-    variable record_keys {kind pairs ring_segments pair_cell ring_cells}
-    # Keys that a record without edge loads may leave out, with their values then
-    variable optional_keys {edge_loads 0 load_cells {}}
+    variable record_keys {kind pairs ring_segments pair_cell ring_cells edge_loads load_cells}
 }
 
 # Text of a file, or an error with the given message when it is missing
@@ -41,11 +39,6 @@ proc kp::read_record {path} {
     foreach key $::kp::structure::record_keys {
         if {![dict exists $record $key]} {
             error "record $path lacks $key"
-        }
-    }
-    dict for {key value} $::kp::structure::optional_keys {
-        if {![dict exists $record $key]} {
-            dict set record $key $value
         }
     }
     foreach key {pairs ring_segments edge_loads} {

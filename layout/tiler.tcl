@@ -13,13 +13,15 @@ namespace eval kp::tiler {
     ]
     variable roles {bit row column tap corner edge_h edge_v}
     variable plan_keys {name rows columns test_columns leaves edge_loads}
-    variable sides {left right}
+    variable sides {left right bottom}
     # Largest row or column count the tiler accepts
     variable max_size 64
     # Widening of the QB strap by an edge load, in um
     # It is kept narrower than the room to BLB allows, because its coupling to R
     # grows with its width, and a narrow, long widening adds the least of it.
     variable load_width 0.07
+    # Widening by the load of the bottom row, which needs a few aF only
+    variable bottom_width 0.01
 }
 
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
@@ -102,7 +104,7 @@ proc kp::check_plan {plan} {
     }
     dict set plan test_columns $tests
 
-    # Edge loads, a length in um on each side
+    # Edge loads, a length in um on each side and in the bottom row
     set loads [dict get $plan edge_loads]
     if {[catch {dict size $loads}]} {
         error "edge_loads must be a list of sides and lengths"
@@ -275,36 +277,71 @@ proc kp::floorplan {plan} {
     dict create width [expr {$right + $ring}] height [expr {$top + $ring}] placements $placements
 }
 
-# Metal2 of an edge load, {x1 y1 x2 y2} in um in the bit cell's frame
-# The QB strap is widened towards BLB over a run of the given length from its
-# lower end. A run shorter than M2.a would make a step narrower than M2.a.
-proc kp::load_rect {length} {
+# Metal2 of the loads of one bit cell, a list of {x1 y1 x2 y2} in um in its frame
+# The QB strap is widened towards BLB, by an edge load over a run from its lower
+# end and by the bottom row's narrower load over a run from its upper end. A run
+# shorter than M2.a would make a step narrower than M2.a.
+proc kp::load_rects {edge bottom} {
     namespace upvar ::kp::pair node_x node_x contact_y contact_y
     namespace upvar ::kp::bitcell access_y access_y bitline bitline
-    namespace upvar ::kp::tiler load_width load_width
+    namespace upvar ::kp::tiler load_width load_width bottom_width bottom_width
     set half_via [expr {[rule V1.cut] / 2.0}]
     set low [expr {$access_y - $half_via - [rule M2.c1]}]
     set high [expr {$contact_y + $half_via + [rule M2.c1]}]
-    set right [expr {$node_x + $half_via + $load_width}]
-    if {$right > [lindex $bitline 0] - [rule M2.b] + 1e-6} {
-        error [format "edge load width %.3f um leaves less than M2.b to BLB" $load_width]
+    foreach width [list $load_width $bottom_width] {
+        if {$node_x + $half_via + $width > [lindex $bitline 0] - [rule M2.b] + 1e-6} {
+            error [format "edge load width %.3f um leaves less than M2.b to BLB" $width]
+        }
     }
-    if {$length < [rule M2.a] - 1e-6} {
-        error [format "edge load %.3f um is shorter than M2.a (%.3f um)" $length [rule M2.a]]
+    foreach length [list $edge $bottom] {
+        if {$length > 0 && $length < [rule M2.a] - 1e-6} {
+            error [format "edge load %.3f um is shorter than M2.a (%.3f um)" $length [rule M2.a]]
+        }
     }
-    if {$length > $high - $low + 1e-6} {
-        error [format "edge load %.3f um is longer than the QB strap (%.3f um)" $length [expr {$high - $low}]]
+    if {$edge + $bottom > $high - $low + 1e-6} {
+        error [format "edge loads of %.3f and %.3f um are longer than the QB strap (%.3f um)" \
+            $edge $bottom [expr {$high - $low}]]
     }
-    lmap value [list [expr {$node_x - $half_via}] $low $right [expr {$low + $length}]] {
-        format %.3f $value
+    set rects {}
+    if {$edge > 0} {
+        lappend rects [list [expr {$node_x - $half_via}] $low [expr {$node_x + $half_via + $load_width}] \
+            [expr {$low + $edge}]]
     }
+    # Join the runs where the gap between them would be a notch under M2.b
+    if {$bottom > 0} {
+        set start [expr {$high - $bottom}]
+        if {$edge > 0 && $start - ($low + $edge) < [rule M2.b] - 1e-6} {
+            set start [expr {$low + $edge}]
+        }
+        lappend rects [list [expr {$node_x - $half_via}] $start \
+            [expr {$node_x + $half_via + $bottom_width}] $high]
+    }
+    lmap rect $rects { lmap value $rect { format %.3f $value } }
 }
 
-# Draw the shapes-only cell of one edge load, with the bit cell's outline
-proc kp::draw_edge_load {cell length bit} {
+# Draw the shapes-only cell of the loads of one bit cell, with the bit cell's outline
+proc kp::draw_edge_load {cell edge bottom bit} {
     begin $cell
-    rect m2 {*}[load_rect $length]
+    foreach rect [load_rects $edge $bottom] {
+        rect m2 {*}$rect
+    }
     outline {*}[leaf_outline $bit]
+}
+
+# Edge and bottom load lengths of one bit cell of a plan
+proc kp::cell_loads {plan row column} {
+    set columns [dict get $plan columns]
+    set edge 0
+    if {$column == 0} {
+        set edge [dict get $plan edge_loads left]
+    } elseif {$column == $columns - 1} {
+        set edge [dict get $plan edge_loads right]
+    }
+    set bottom 0
+    if {$row == 0} {
+        set bottom [dict get $plan edge_loads bottom]
+    }
+    list $edge $bottom
 }
 
 # Shape of a leaf on a layer that holds a point, {l b r t} in um
@@ -360,17 +397,20 @@ proc kp::tile {plan} {
     set rows [dict get $plan rows]
     set columns [dict get $plan columns]
 
-    # Edge load cells, one for each length in use
+    # Edge load cells, one for each pair of lengths in use
     set bit [dict get $leaves bit]
     set load_cells [dict create]
-    foreach side {left right} column [list 0 [expr {$columns - 1}]] {
-        set length [dict get $plan edge_loads $side]
-        if {$length == 0} continue
-        set load_cell [format %s_%d $::kp::record::load_cell [expr {round($length * 1000)}]]
-        if {$load_cell ni [dict values $load_cells]} {
-            draw_edge_load $load_cell $length $bit
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lassign [cell_loads $plan $r $c] edge bottom
+            if {$edge == 0 && $bottom == 0} continue
+            set load_cell [format %s_%d_%d $::kp::record::load_cell [expr {round($edge * 1000)}] \
+                [expr {round($bottom * 1000)}]]
+            if {$load_cell ni [dict values $load_cells]} {
+                draw_edge_load $load_cell $edge $bottom $bit
+            }
+            dict set load_cells $r,$c $load_cell
         }
-        dict set load_cells $column $load_cell
     }
 
     begin $name
@@ -387,8 +427,8 @@ proc kp::tile {plan} {
         }
 
         # An edge load lies over its bit cell, placed the same way
-        if {[regexp {^bit_(\d+)_(\d+)$} $instance -> r c] && [dict exists $load_cells $c]} {
-            place_at [dict get $load_cells $c] load_${r}_$c $x $y $orient
+        if {[regexp {^bit_(\d+)_(\d+)$} $instance -> r c] && [dict exists $load_cells $r,$c]} {
+            place_at [dict get $load_cells $r,$c] load_${r}_$c $x $y $orient
             incr loads
         }
     }

@@ -48,13 +48,13 @@ foreach leaf {puf_pair puf_bitcell puf_column puf_rowdriver puf_tap puf_guard} {
     kp::draw_$leaf
     save $leaf
 }
-set pair_record [dict create kind leaf pairs 1 ring_segments 0 pair_cell puf_pair ring_cells {}]
+set pair_record [dict create kind leaf pairs 1 ring_segments 0 pair_cell puf_pair ring_cells {} edge_loads 0 load_cells {}]
 set pair_base [variant pair puf_pair $pair_record]
 set plan [kp::read_plan [file join $root tests cases tiler small.plan]]
 set array_record [kp::tile $plan]
 save puf_array2x3
 set array_base [variant array puf_array2x3 $array_record]
-set loads_low_base [variant loads_low puf_array2x3 [dict replace $array_record edge_loads 1]]
+set loads_low_base [variant loads_low puf_array2x3 [dict replace $array_record edge_loads 3]]
 set segments [dict get $array_record ring_segments]
 
 # Variants with a part taken away
@@ -132,12 +132,13 @@ puts "structure.test: running the check"
 # The tiler's record against a hand count: an inner width of 1.30 + 2.60 + 3 x 2.60
 # + 1.30 = 13.00 um takes 10 horizontal pieces a side, an inner height of
 # 10.96 + 2 x 5.48 = 21.92 um takes 8 vertical pieces a side, and 4 corners.
-# The plan loads the left column only, one load a row.
+# The plan loads the left column and the bottom row, one cell a row in the left
+# column and three in row 0, where the corner cell carries both runs.
 test structure-record-hand {the record of the two by three array agrees with a hand count} {
     list [dict get $array_record pairs] [dict get $array_record ring_segments] \
         [dict get $array_record edge_loads] [dict get $array_record load_cells] \
         [dict get $array_record width] [dict get $array_record height]
-} {6 40 2 puf_qb_load_1020 14.600 23.520}
+} {6 40 4 {puf_qb_load_0_500 puf_qb_load_1020_0 puf_qb_load_1020_500} 14.600 23.520}
 
 # Clean layouts
 test structure-pair-pass {the drawn pair passes} {
@@ -145,7 +146,7 @@ test structure-pair-pass {the drawn pair passes} {
 } {0 {check-layout: pass puf_pair: 1 matched pairs with a dummy gate at each end, no ring expected (leaf)}}
 test structure-array-pass {a tiled two by three array passes} -body {
     check $array_base puf_array2x3
-} -match glob -result "0 {check-layout: pass puf_array2x3: 6 matched pairs with a dummy gate at each end, $segments ring segments, 2 edge loads, ring closed around * devices, supplies joined by metal}"
+} -match glob -result "0 {check-layout: pass puf_array2x3: 6 matched pairs with a dummy gate at each end, $segments ring segments, 4 edge loads, ring closed around * devices, supplies joined by metal}"
 
 # Missing, empty and unreadable layouts
 test structure-missing-file {a missing layout fails} -body {
@@ -182,10 +183,10 @@ test structure-ring-corner {a ring with one corner left out fails as open when t
 } -match glob -result {1 {check-layout: FAIL puf_array2x3: no closed substrate-tie ring around the device at *}}
 test structure-load-missing {an array with one edge load left out fails on its count} {
     check $load_base puf_array2x3
-} {1 {check-layout: FAIL puf_array2x3: found 1 edge loads where the record has 2}}
+} {1 {check-layout: FAIL puf_array2x3: found 3 edge loads where the record has 4}}
 test structure-load-record {a record with one edge load fewer than the layout fails} {
     check $loads_low_base puf_array2x3
-} {1 {check-layout: FAIL puf_array2x3: found 2 edge loads where the record has 1}}
+} {1 {check-layout: FAIL puf_array2x3: found 4 edge loads where the record has 3}}
 test structure-ring-contact {a ring piece without a substrate contact fails} {
     check $contact_base puf_array2x3
 } {1 {check-layout: FAIL puf_array2x3: ring piece puf_guard_h has no substrate contact}}

@@ -31,6 +31,9 @@ test record-kind {an unknown kind fails} -body {
 test record-short {a record without its ring count fails} -body {
     kp::read_record [file join $cases short.record]
 } -returnCodes error -match glob -result {record * lacks ring_segments}
+test record-no-loads {a record without its edge load count fails} -body {
+    kp::read_record [file join $cases no_loads.record]
+} -returnCodes error -match glob -result {record * lacks edge_loads}
 
 puts "structure_units.test: extractions"
 

@@ -68,8 +68,11 @@ test test-column-skew {a test column in range needs the skew leaf} -body {
 
 # Edge loads
 test edge-loads-zero {lengths of zero are accepted and written in um} {
-    dict get [with edge_loads {right 0 left 0.0}] edge_loads
-} {right 0.000 left 0.000}
+    dict get [with edge_loads {right 0 left 0.0 bottom 0}] edge_loads
+} {right 0.000 left 0.000 bottom 0.000}
+test edge-loads-bottom-missing {edge loads without the bottom row stop the tiler} -body {
+    with edge_loads {left 0.5 right 0.5}
+} -returnCodes error -result {edge_loads lack the side 'bottom'}
 test edge-loads-side-missing {edge loads without the right side stop the tiler} -body {
     with edge_loads {left 0.5}
 } -returnCodes error -result {edge_loads lack the side 'right'}
@@ -92,8 +95,41 @@ test edge-loads-right-odd {a right edge load with an odd column count stops the 
     kp::check_plan [dict replace $good columns 7]
 } -returnCodes error -result {an edge load on the right needs an even column count, so that the last column is mirrored}
 test edge-loads-left-odd {a left edge load alone suits an odd column count} {
-    dict get [kp::check_plan [dict replace $good columns 7 edge_loads {left 1.02 right 0}]] edge_loads
-} {left 1.020 right 0.000}
+    dict get [kp::check_plan [dict replace $good columns 7 edge_loads {left 1.02 right 0 bottom 0.5}]] edge_loads
+} {left 1.020 right 0.000 bottom 0.500}
+
+# Loads of each cell and their shapes
+source [file join $root layout draw.tcl]
+source [file join $root layout puf_pair.tcl]
+source [file join $root layout puf_bitcell.tcl]
+set loaded [kp::check_plan [dict replace $good edge_loads {left 1.02 right 0.745 bottom 0.5}]]
+test cell-loads {corner, bottom row, edge and inner cells take their own loads} {
+    lmap cell {{0 0} {0 3} {0 7} {3 0} {3 7} {3 3} {7 7}} { kp::cell_loads $loaded {*}$cell }
+} {{1.020 0.500} {0 0.500} {0.745 0.500} {1.020 0} {0.745 0} {0 0} {0.745 0}}
+test cell-loads-one-column {a single column takes the left load only} {
+    kp::cell_loads [dict replace $loaded columns 1] 2 0
+} {1.020 0}
+test load-rects-both {an edge run rises from the strap's foot and the bottom run falls from its head} {
+    kp::load_rects 0.2 0.3
+} {{0.410 -0.625 0.680 -0.425} {0.410 0.835 0.620 1.135}}
+test load-rects-join {runs 5 nm closer than M2.b are joined} {
+    kp::load_rects 1.08 0.475
+} {{0.410 -0.625 0.680 0.455} {0.410 0.455 0.620 1.135}}
+test load-rects-apart {runs M2.b apart stay apart} {
+    kp::load_rects 1.08 0.47
+} {{0.410 -0.625 0.680 0.455} {0.410 0.665 0.620 1.135}}
+test load-rects-none {no load draws nothing} {
+    kp::load_rects 0 0
+} {}
+test load-rects-full {runs that fill the strap together are accepted} {
+    llength [kp::load_rects 1.46 0.3]
+} 2
+test load-rects-long {runs 5 nm longer than the strap together fail} -body {
+    kp::load_rects 1.465 0.3
+} -returnCodes error -result {edge loads of 1.465 and 0.300 um are longer than the QB strap (1.760 um)}
+test load-rects-short {a bottom run 5 nm under M2.a fails} -body {
+    kp::load_rects 0 0.195
+} -returnCodes error -result {edge load 0.195 um is shorter than M2.a (0.200 um)}
 
 # Leaves and keys
 test leaf-unknown {an unknown leaf stops the tiler} -body {
