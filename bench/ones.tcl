@@ -173,7 +173,7 @@ proc ones::fraction {bits indices} {
     return [expr {double($count) / [llength $indices]}]
 }
 
-# Bit indices of a column, a row, and of the unmirrored and mirrored columns
+# Bit indices of a column, a row, of the unmirrored and mirrored columns, and of the edge and inner columns
 proc ones::indices {kind {which {}}} {
     variable rows
     variable columns
@@ -186,6 +186,8 @@ proc ones::indices {kind {which {}}} {
                 row { set keep [expr {$row == $which}] }
                 unmirrored { set keep [expr {$column ni $mirrored}] }
                 mirrored { set keep [expr {$column in $mirrored}] }
+                edge { set keep [expr {$column == 0 || $column == $columns - 1}] }
+                inner { set keep [expr {$column > 0 && $column < $columns - 1}] }
                 default { error "unknown bit group '$kind'" }
             }
             if {$keep} { lappend result [expr {$row * $columns + $column}] }
@@ -220,6 +222,23 @@ proc ones::tables {responses} {
     dict set result mirrored [summary $flipped]
     dict set result difference [summary $difference]
     dict set result all [mean [concat $plain $flipped]]
+
+    # Edge columns against the inner ones, sample by sample
+    set edge [indices edge]
+    set inner [indices inner]
+    set outer {}
+    set middle {}
+    set apart {}
+    foreach bits $responses {
+        set a [fraction $bits $edge]
+        set b [fraction $bits $inner]
+        lappend outer $a
+        lappend middle $b
+        lappend apart [expr {$a - $b}]
+    }
+    dict set result edge [summary $outer]
+    dict set result inner [summary $middle]
+    dict set result edge_difference [summary $apart]
 
     foreach {kind count} [list column $columns row $rows] {
         set entries {}
@@ -319,6 +338,17 @@ proc ones::main {argv} {
         row $name [format %12.6f $average] [format %12.6f $error]
     }
     lassign [dict get $tables difference] average error
+    row difference [format %12.6f $average] [format %12.6f $error] \
+        [format "%10.2f se" [units $average $error]]
+    puts ""
+
+    # Edge and inner columns
+    row edges [format %12s ones] [format %12s se]
+    foreach name {edge inner} {
+        lassign [dict get $tables $name] average error
+        row $name [format %12.6f $average] [format %12.6f $error]
+    }
+    lassign [dict get $tables edge_difference] average error
     row difference [format %12.6f $average] [format %12.6f $error] \
         [format "%10.2f se" [units $average $error]]
     puts ""

@@ -145,6 +145,11 @@ test ones-indices {bit index is 8 row + column} {
         [lrange [ones::indices mirrored] 0 4] [lrange [ones::indices unmirrored] 0 4]
 } {{3 11 19 27 35 43 51 59} {16 17 18 19 20 21 22 23} 32 32 {1 3 5 7 9} {0 2 4 6 8}}
 
+test ones-indices-edge {the edge group holds columns 0 and 7 and the inner group the rest} {
+    list [llength [ones::indices edge]] [llength [ones::indices inner]] \
+        [lrange [ones::indices edge] 0 3] [lrange [ones::indices inner] 0 6]
+} {16 48 {0 7 8 15} {1 2 3 4 5 6 9}}
+
 test ones-indices-unknown {an unknown bit group fails} -body {
     ones::indices diagonal
 } -returnCodes error -result {unknown bit group 'diagonal'}
@@ -171,6 +176,20 @@ test ones-tables-mirrored {ones in the mirrored or unmirrored columns only, in b
             [format %.4f [lindex [dict get $tables unmirrored] 0]] \
             [format %.4f [lindex [dict get $tables difference] 0]] \
             [format %.4f [lindex [dict get $tables difference] 1]]
+    }
+    set result
+} {0.6667 0.3333 0.3333 0.6667 0.3333 0.6667 -0.3333 0.6667}
+
+test ones-tables-edge {ones in the edge or inner columns only, in both orders} {
+    set outer [bitsWith [ones::indices edge]]
+    set middle [bitsWith [ones::indices inner]]
+    set result {}
+    foreach responses [list [list $outer $outer $middle] [list $middle $middle $outer]] {
+        set tables [ones::tables $responses]
+        lappend result [format %.4f [lindex [dict get $tables edge] 0]] \
+            [format %.4f [lindex [dict get $tables inner] 0]] \
+            [format %.4f [lindex [dict get $tables edge_difference] 0]] \
+            [format %.4f [lindex [dict get $tables edge_difference] 1]]
     }
     set result
 } {0.6667 0.3333 0.3333 0.6667 0.3333 0.6667 -0.3333 0.6667}

@@ -158,6 +158,9 @@ def statistics(responses, firsts, seconds, hds):
     mirrored = np.isin(np.arange(COLUMNS), MIRRORED)
     plain = grid[:, :, ~mirrored].mean(axis=(1, 2))
     flipped = grid[:, :, mirrored].mean(axis=(1, 2))
+    edge = np.isin(np.arange(COLUMNS), [0, COLUMNS - 1])
+    outer = grid[:, :, edge].mean(axis=(1, 2))
+    inner = grid[:, :, ~edge].mean(axis=(1, 2))
     per_column = grid.mean(axis=1)
     per_row = grid.mean(axis=2)
 
@@ -170,7 +173,8 @@ def statistics(responses, firsts, seconds, hds):
     distance = hd_mean - expected
     units = distance / hd_error if hd_error > 0 else (0.0 if distance == 0 else np.copysign(np.inf, distance))
     return {"unmirrored": summary(plain), "mirrored": summary(flipped),
-            "difference": summary(flipped - plain), "column": summary(per_column),
+            "difference": summary(flipped - plain), "edge": summary(outer), "inner": summary(inner),
+            "edge difference": summary(outer - inner), "column": summary(per_column),
             "row": summary(per_row), "hd": (hd_mean, hd_error), "p": p, "expected": expected,
             "units": units}
 
@@ -189,7 +193,7 @@ def show(result):
         means, errors = result[kind]
         print(f"{kind:8s} " + " ".join(f"{value:.4f}" for value in means))
         print(f"{'se':8s} " + " ".join(f"{value:.4f}" for value in errors))
-    for name in ("unmirrored", "mirrored", "difference"):
+    for name in ("unmirrored", "mirrored", "difference", "edge", "inner", "edge difference"):
         print(f"{name:12s} {result[name][0]:+.6f} se {result[name][1]:.6f}")
     print(f"mean hd {result['hd'][0]:.4f} % se {result['hd'][1]:.4f}, "
           f"2p(1-p) {result['expected']:.4f} % at p {result['p']:.6f}, {result['units']:.2f} se")
@@ -206,11 +210,11 @@ def tcl_tables(spec, samples):
         fields = line.split()
         if not fields:
             continue
-        if fields[0] in ("columns", "column", "row", "pair"):
+        if fields[0] in ("columns", "edges", "column", "row", "pair"):
             table = fields[0]
         elif line.startswith("mean hd"):
             tables[(table, "mean hd")] = [float(value) for value in fields[2:4]]
-        elif table and re.fullmatch(r"\d|unmirrored|mirrored|difference|2p\(1-p\)", fields[0]):
+        elif table and re.fullmatch(r"\d|unmirrored|mirrored|edge|inner|difference|2p\(1-p\)", fields[0]):
             tables[(table, fields[0])] = [float(value) for value in fields[1:3]
                                           if re.fullmatch(r"[-+.\d]+", value)]
     return tables
@@ -220,6 +224,8 @@ def tcl_tables(spec, samples):
 def compare(spec, samples, result):
     tables = tcl_tables(spec, samples)
     expected = {("columns", name): result[name] for name in ("unmirrored", "mirrored", "difference")}
+    expected.update({("edges", "edge"): result["edge"], ("edges", "inner"): result["inner"],
+                     ("edges", "difference"): result["edge difference"]})
     for kind in ("column", "row"):
         for index in range(8):
             expected[(kind, str(index))] = (result[kind][0][index], result[kind][1][index])
