@@ -790,3 +790,90 @@ the computed responses, not run.
 The review also measured that a 2 ps step cap changed no decision at
 ss_cold (seed 1) or ff_hot (seeds 1 to 3) against 10 ps, and that the
 behavioural node costs about 20 percent of an evaluation.
+
+Review of the step 4 changes
+----------------------------
+
+The eighth round read the request and the plan as changed for step 4 (the
+edge columns' bias, a balance bench with an array_bias row, every noisy
+evaluation of a sample in one transient with behavioural PWL sources, and a
+budget rebuilt from measured lines). Each finding was checked against the
+plan's own figures before it was taken. A random draw of mutants of the
+benches and checks was run at the same time, and its survivors are listed
+after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - E1. At tt a window of 4.2 tau leaves 21 uV of noise still to come,
+       so every pair that started under 6.1 uV misses the exit rule of the
+       noise bench, about 50 pairs in the 102,400 decisions of a CI run,
+       and a sound design fails.
+     - High
+     - A window of about 6 tau, and an evaluation with a pair that misses
+       the rule is run again alone from the same state and series with a
+       window twice as long. The bench exits only when that also misses.
+     - Open, step 4 (the noise bench)
+   * - E2. The budget's lines summed to 103.7 CPU minutes, and a dummy
+       column of live cells or a mismatch balance run in CI would add about
+       15 CPU minutes each.
+     - High
+     - The noise line is 20 CPU minutes, the edge repair adds no device,
+       and the mismatch balance run is a study outside CI. The edge repair
+       is drawn in Metal2 only (936 extracted devices before and after),
+       and the balance bench costs about 2 CPU minutes a run of CI.
+     - Open, step 4 (the noise bench's cost and the CI total). The
+       balance line in doc/design.md, section Budget
+   * - E3. A floating source between Q and QB reads about half the current
+       into Q that decision_bias and the 0.90 uA spread use, so an edge cell
+       at 38 nA at Q would read 19 nA and pass array_bias. The edge data also
+       disagreed: 60 nA at Q predicts 0.473 ones in the edge columns, and
+       the Monte Carlo gave 0.41 over 640 edge cells.
+     - High
+     - The balance bench drives a current into Q of every cell, as the
+       bias bench does. A load of 20 aF on QB of one array cell shifts its
+       balancing current by 1.014 times the shift that the bias bench
+       measures on the cell alone (schematic, tt), and by 1.01 times on the
+       extracted netlists. The sweep's floating current of 55 to 65 nA reads
+       111 to 143 nA at Q in the balance bench. The edge columns are
+       repaired, and the pooled edge ones fraction is compared with the
+       inner columns' over the 40 samples.
+     - Cases array-against-cell and array-unloaded in tests/bias_sim.test,
+       the row array_bias in ``signoff run signoff/puf8x8.toml``, and the
+       column table in doc/design.md (section Array balance)
+   * - E4. The planted stub sat on the detection edge (0.4199 against
+       0.42, standard error 0.0099), so a change that redraws the mismatch
+       lets it escape with a chance near one half.
+     - Medium
+     - The stub was sized again on the repaired array by the same runs. The
+       smallest caught stub is 0.08 um (0.4176) and is reported as the
+       sensitivity. The planted stub is 0.12 um, whose mean of 0.3746 lies
+       0.045 past the limit.
+     - The fault storage_stub in ``signoff run signoff/puf8x8.toml`` and
+       the stub table in doc/design.md (section Array balance)
+   * - E5. A joint fit of 16 offsets and one sigma is biased low at the
+       count that meets the standard error (0.84 of the true sigma at 3
+       evaluations a code), so a calibration 45 percent high would pass.
+     - High
+     - The count is chosen for a bias under 3 percent as well, or the bias
+       is removed, and tests/check holds the fit against synthetic columns
+       of known sigma.
+     - Open, step 5 (the trim)
+
+Five mutants of the draw survived. Three of them are caught by cases that
+already stood in tests/sram.test, which the draw did not run: the split
+divided by its sign (judge-limit), a column read as 1 - column (judge-read-time
+and four more) and a read opened two edges late (waves-read). A missing run
+folder passing when the folder count still matches is caught by the new case
+sample_renamed of tests/ones.test. These four are planted by
+tests/mutants.test on every run. The fifth, the flood grid's top border placed
+10 below the top edge of layout/structure.tcl, is an equivalent mutant: the
+flood works on grid indices, and neither the interval search nor the search
+for a tie edge reads the last grid line, so no case can tell it apart. It was
+compared with the original on 20,000 random tie and device sets without a
+difference.

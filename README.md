@@ -12,7 +12,7 @@ kaspuftiles is a library of hand-drawn Magic leaf cells for an SRAM PUF array on
 | puf_rowdriver | Buffer from a row select to its wordline | SEL, WL, VDD, VSS | Drawn, clean in DRC and LVS |
 | puf_tap | Well and substrate tap with the supply rails and a VDD strap | VDD, VSS | Drawn, clean in DRC; LVS open as a tool row (no device) |
 | puf_guard | Closed substrate-tie ring of corner, horizontal and vertical pieces | VSS | Drawn, clean in DRC; LVS open as a tool row (no device) |
-| puf_array8x8 | 8x8 array tiled by layout/tiler.tcl from layout/puf_array8x8.plan, 27.60 by 56.40 um | RST, SEL[0:7], PRE_N, WE, D[0:7], BL[0:7], BLB[0:7], VDD, VSS | Tiled, clean in DRC and LVS. Its pattern, reset_to_resolved, ones_fraction and inter_hd rows are met, and its noise and trim rows are open |
+| puf_array8x8 | 8x8 array tiled by layout/tiler.tcl from layout/puf_array8x8.plan, 27.60 by 56.40 um, with Metal2 loads on QB of the edge columns and the bottom row that balance every cell like an inner one | RST, SEL[0:7], PRE_N, WE, D[0:7], BL[0:7], BLB[0:7], VDD, VSS | Tiled, clean in DRC and LVS. Its pattern, reset_to_resolved, ones_fraction, inter_hd and array_bias rows are met, and its noise and trim rows are open |
 
 signoff/pending lists every part that is not built or not signed off yet, and doc/design.md describes the cells, the array and the figures measured on them.
 

@@ -132,7 +132,7 @@ puf_array8x8 is tiled by layout/tiler.tcl from the plan layout/puf_array8x8.plan
 | Kit SRAM macro, 64x64 (RM_IHPSG13_1P_64x64, from its LEF outline) | 12.3 um2 per bit |
 | Ring pieces | 84 (4 corners, 2 x 20 horizontal, 2 x 20 vertical) |
 | Matched pairs | 64 |
-| Edge loads | 16, on the bit cells of columns 0 and 7 |
+| QB loads | 22, on the bit cells of columns 0 and 7 and of row 0 (section Edge loads) |
 | Devices (Magic's extraction, before parallel fingers are merged) | 936 |
 
 The periphery and the ring take 41 percent of the block, which is why the 8x8 array is larger per bit than either macro. The kit's macros are peers for area only and none of their cells is used.
@@ -141,26 +141,31 @@ Taps sit at both ends of every row and at both ends of both strip tiers. None si
 
 ### Edge loads
 
-In the first and the last column Q is the outer node. It faces the row driver or the end tap and couples to static nets there, where the Q of an inner cell couples to its neighbour's Q, which rises with it after R falls. Static nets are all but the R lines and the storage nodes, because the bitlines are held at VDD during an evaluation. In row 3 of the array without loads, Q carries 54.1 aF more static coupling than QB in column 0 and 44.0 aF more in column 7, against 15.5 aF in column 2.
+In the first and the last column Q is the outer node, because odd columns are mirrored. It faces the row driver (column 0) or the mirrored end tap (column 7) and couples to static nets there, while the Q of an inner cell couples 48.4 aF to its neighbour's Q, which rises with it after R falls and so is no load in the decision. Every net but the R lines and the storage nodes counts as static here, because the bitlines are held at VDD during an evaluation. The cause and the measured bias are given under Array balance.
 
-Every bit cell of these two columns therefore carries an edge load on QB. It is a cell of Metal2 only (puf_qb_load_N, where N is its run in nm), placed over the bit cell in the same orientation. It widens the Metal2 strap of QB by 0.07 um towards BLB over a run from the strap's lower end, and the plan sets the run of each side. Most of the added coupling goes to BLB (34.5 of 38.7 aF in row 3 of column 0), the rest to VSS, WL and VDD, a little to R and none to a storage node. A wider step would reach the same load over a shorter run, but its coupling to R grows with the width (5.1 aF for 42.3 aF of load at the full 0.145 um to M2.b from BLB, against 2.6 aF for 38.7 aF at 0.07 um). A run of 0 places no load, and the GDS is then the same as that of the array before the key existed.
+Every bit cell of these two columns and of row 0 therefore carries a load on QB. It is a cell of Metal2 only (puf_qb_load_E_B, where E and B are its two runs in nm), placed over the bit cell in the same orientation. The load widens the Metal2 strap of QB towards BLB:
 
-The changes of the coupling of QB in row 3 against the array without loads are below. Both sides give the same figures for the same run.
+| Load | Cells | Widening | Run in the plan |
+|---|---|---|---|
+| left | column 0 | 0.07 um, from the strap's lower end | 1.080 um |
+| right | column 7 | 0.07 um, from the strap's lower end | 0.825 um |
+| bottom | row 0 | 0.01 um, from the strap's upper end | 0.500 um |
 
-| Run (um) | Static coupling added (aF) | Coupling to R added (aF) |
+A corner cell carries both of its runs. Where the gap between them would be a notch under M2.b (0.21 um), the bottom run is drawn down to meet the edge run, which happens in the corner of column 0. Most of the added coupling goes to BLB, the rest to VSS, WL and VDD, a little to R and none to a storage node. A wider step would reach the same load over a shorter run, but its coupling to R grows with the width (5.1 aF for 42.3 aF of load at the full 0.145 um to M2.b from BLB, against 2.6 aF for 38.7 aF at 0.07 um). A run of 0 places no load, and with all three at 0 the GDS is that of the array before the key existed.
+
+The runs were set by the balance bench, not by the capacitance alone, because the R coupling of a load moves the decision about three times as much as its static coupling, and the loads of row 0 couple less to R. The change of QB's coupling against the array without loads is below (`tclsh bench/study/edge_coupling.tcl -base NETLIST build/extracted/puf_array8x8.spice` on the extraction of commit e2cccf5).
+
+| Cell | Static coupling added (aF) | Coupling to R added (aF) |
 |---|---|---|
-| 0.20 | 8.44 | 2.33 |
-| 0.40 | 15.87 | 2.39 |
-| 0.50 | 19.81 | 2.44 |
-| 0.745 | 28.80 | 2.53 |
-| 1.02 | 38.74 | 2.64 |
-| 1.20 | 45.94 | 2.72 |
-| 1.50 | 57.49 | 2.87 |
-| 1.76 | 66.04 | 2.97 |
+| Rows 1 to 7 of column 0 | 41.13 | 2.66 |
+| Rows 1 to 7 of column 7 | 31.52 | 2.55 |
+| Row 0, column 0 | 45.19 | 1.20 |
+| Row 0, column 7 | 34.75 | 1.11 |
+| Row 0, columns 1 to 6 | at most 2.25 | |
 
-In row 0, next to the column-cell strip, every run adds about 1.2 aF more static coupling and 1.5 aF less coupling to R. The coupling of Q and to the storage nodes changes by at most 0.01 aF, and no sum of columns 1 to 6 changes. The plan's runs are 1.020 um on the left and 0.745 um on the right, which leave Q with 15.4 aF (column 0) and 15.2 aF (column 7) more static coupling than QB in row 3. They add 0.27 fF to the 15.13 fF of wiring of BLB[0] and 0.20 fF to that of BLB[7].
+Before the runs were set, runs of 0.20 to 1.76 um of the 0.07 um widening were measured in row 3. They add 36.7 aF of static coupling a um (8.44 aF at 0.20 um, 38.74 aF at 1.02 um, 66.04 aF at 1.76 um) and 2.3 to 3.0 aF to R. Both sides give the same figures for the same run, and the coupling of Q and of the other columns does not change. The loads add about 0.3 fF to the 15.1 fF of wiring of BLB[0] and BLB[7].
 
-To set a run again, you change edge_loads in the plan, run `make` and `signoff extract signoff/puf8x8.toml puf_array8x8`, and compare the new netlist with one of the array without loads by `tclsh bench/study/edge_coupling.tcl -base NETLIST build/extracted/puf_array8x8.spice`. It prints the static coupling, the coupling to R and the coupling to storage nodes of Q and QB in rows 0, 3 and 7 of columns 0 and 7, their changes, and the largest change in the other columns.
+To set a run again, you change edge_loads in the plan, run `make` and `signoff extract signoff/puf8x8.toml puf_array8x8`, and run the balance bench at the three CI corners.
 
 ### Row frame
 
@@ -194,7 +199,7 @@ The same plan writes the block's netlist, schematic/puf_array8x8.spice, whose fi
 
 ### Plans
 
-A plan is a file of keys and values: name, rows, columns, test_columns, leaves (the cell that fills each role) and edge_loads (the run in um of the edge load on the left and on the right side). The tiler stops with a message on a row or column count that is not a whole number from 1 to 64, a test column outside the columns or listed twice, an unknown key, role, side or leaf, or leaf sizes that do not add up to whole ring pieces. It also stops on an edge load that is negative, no number or off the 5 nm grid, and on a load on the right with an odd column count, because the last column is then not mirrored and its Q faces the array. A run above 0 but shorter than 0.20 um (M2.a), or longer than the QB strap (1.76 um), stops the tiling. A plan with a test column stops because puf_skew is not drawn yet. The tiler accepts a row driver of one or two tap widths.
+A plan is a file of keys and values: name, rows, columns, test_columns, leaves (the cell that fills each role) and edge_loads (the run in um of the QB load on the left, on the right and in the bottom row). The tiler stops with a message on a row or column count that is not a whole number from 1 to 64, a test column outside the columns or listed twice, an unknown key, role, side or leaf, or leaf sizes that do not add up to whole ring pieces. It also stops on an edge load that is negative, no number or off the 5 nm grid, and on a load on the right with an odd column count, because the last column is then not mirrored and its Q faces the array. A run above 0 but shorter than 0.20 um (M2.a), or two runs of a corner cell longer together than the QB strap (1.76 um), stop the tiling. A plan with a test column stops because puf_skew is not drawn yet. The tiler accepts a row driver of one or two tap widths.
 
 ### Build
 
@@ -212,7 +217,7 @@ Every leaf is drawn in a Magic run of its own, which writes only its GDS and rec
 - the space outside the block, flooded through every gap in the substrate-tie layers of the flattened block, reaches a device of its extraction;
 - a VDD or VSS label of any placed leaf is not joined to the block's own pin through Metal1, Metal2 and Via1 alone, or VDD and VSS are joined.
 
-Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. A record without the keys of the edge loads counts as one with none. tests/structure.test draws a two-by-three array with loads in its left column and faulty variants of it and of the pair, one of them with a load left out, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
+Supplies are traced through metal only, because Magic's extraction joins every substrate tie to VSS, so that LVS cannot see a ring cut off from the rails. A record without the keys of the loads fails. tests/structure.test draws a two-by-three array with loads in its left column and bottom row and faulty variants of it and of the pair, one of them with a load left out, and runs the check on each. tests/structure_units.test covers the parsing, the dummy rules, the flood and the metal tracing on small hand-made cases. The fault guard_ring_removed patches the tiler to leave the ring out, and the check catches it with the message "no closed substrate-tie ring".
 
 ### Wire resistance
 
@@ -393,49 +398,143 @@ The first array of the pair bench draws the same mismatch as the eval bench's ar
 
 ### Ones fraction by column and row
 
-bench/ones.tcl prints the ones fraction of each column and row over the 40 samples at tt, each with its standard error over the samples, so that a bias of the tiling shows up before a fault finds it (run of commit 2ce3632):
+bench/ones.tcl prints the ones fraction of each column and row over the 40 samples at tt, each with its standard error over the samples, so that a bias of the tiling shows up before a fault finds it. It also prints the mirrored against the unmirrored columns and the edge columns (0 and 7) against the inner ones, each difference taken sample by sample. tests/check/responses.py recounts every figure of these tables with numpy. The figures below come from the whole signoff run of commit e2cccf5, after the edge repair (section Array balance).
 
 | Group | Ones fraction | Standard error |
 |---|---|---|
-| Unmirrored columns (0, 2, 4, 6) | 0.4875 | 0.0116 |
-| Mirrored columns (1, 3, 5, 7) | 0.4680 | 0.0122 |
-| Mirrored minus unmirrored | -0.0195 | 0.0152 |
+| Unmirrored columns (0, 2, 4, 6) | 0.5109 | 0.0114 |
+| Mirrored columns (1, 3, 5, 7) | 0.4875 | 0.0115 |
+| Mirrored minus unmirrored | -0.0234 | 0.0153 |
+| Edge columns (0, 7) | 0.4906 | 0.0191 |
+| Inner columns (1 to 6) | 0.5021 | 0.0102 |
+| Edge minus inner | -0.0115 | 0.0227 |
 
 | Index | Column | Standard error | Row | Standard error |
 |---|---|---|---|---|
-| 0 | 0.3875 | 0.0309 | 0.5000 | 0.0329 |
-| 1 | 0.4656 | 0.0272 | 0.5094 | 0.0324 |
-| 2 | 0.5031 | 0.0302 | 0.4781 | 0.0261 |
-| 3 | 0.4781 | 0.0322 | 0.4562 | 0.0345 |
-| 4 | 0.5312 | 0.0293 | 0.5062 | 0.0249 |
-| 5 | 0.4938 | 0.0297 | 0.4031 | 0.0267 |
-| 6 | 0.5281 | 0.0221 | 0.4844 | 0.0238 |
-| 7 | 0.4344 | 0.0283 | 0.4844 | 0.0329 |
+| 0 | 0.4750 | 0.0301 | 0.5344 | 0.0329 |
+| 1 | 0.4719 | 0.0263 | 0.5312 | 0.0328 |
+| 2 | 0.5031 | 0.0302 | 0.4875 | 0.0264 |
+| 3 | 0.4781 | 0.0322 | 0.4812 | 0.0299 |
+| 4 | 0.5312 | 0.0293 | 0.5281 | 0.0247 |
+| 5 | 0.4938 | 0.0297 | 0.4156 | 0.0277 |
+| 6 | 0.5344 | 0.0224 | 0.5125 | 0.0227 |
+| 7 | 0.5062 | 0.0276 | 0.5031 | 0.0327 |
 
-The mirrored and unmirrored columns differ by 1.3 standard errors, which shows no bias of the mirroring. Column 0 lies 2.9 and row 5 2.8 standard errors below the mean of 0.478, and both edge columns (0 and 7) read low. With 16 groups a deviation of 2.9 standard errors occurs by chance in about one run in 16, so 40 samples do not decide whether the edge columns carry a bias. The larger sample counts of `make mc` (step 4) will. The mean over all cells, 0.478, lies 2.4 standard errors (0.0091 over the samples) below one half, although the cell alone without mismatch favours Q by 1.15 nA at tt (decision_bias), which would give slightly more ones.
+The edge columns lie 0.50 standard errors below the inner ones, and the mirrored columns 1.5 below the unmirrored ones. The mean over all cells is 0.4992. Before the repair (run of commit 2ce3632) columns 0 and 7 read 0.3875 and 0.4344 against 0.4656 to 0.5312 for the inner columns, and the mean was 0.4777. The inner columns did not change, because the draws are fixed by the seeds and the loads change no inner cell.
+
+Row 5 reads 3.0 standard errors below the mean, as it did before the repair (0.4031). The seeds are fixed, so both runs draw the same mismatch, and the two figures are one observation, not two. The nominal balance map of row 5 equals that of rows 1 to 6 at every CI corner, so no systematic cause of row 5 was found. The larger sample counts of `make mc` will decide it.
 
 ### Faults of the evaluation
 
-Both faults of the evaluation are caught by the ones_fraction row, re-run over the 40 samples at tt on the faulty array (run of commit 2ce3632):
+Both faults of the evaluation are caught by the ones_fraction row, re-run over the 40 samples at tt on the faulty array (whole signoff run of commit e2cccf5):
 
 | Fault | Patch | Ones fraction, mean of 40 |
 |---|---|---|
-| nor_pulldown_doubled | XNQ, the pull-down of Q in puf_pair, 1.0 um wide in place of 0.5 um (a diffusion rectangle on the Q side of the axis) | 0.2664 |
-| storage_stub | A Metal2 stub 0.06 um long on the Q strap of the bit cell | 0.4199 |
+| nor_pulldown_doubled | XNQ, the pull-down of Q in puf_pair, 1.0 um wide in place of 0.5 um (a diffusion rectangle on the Q side of the axis) | 0.2785 |
+| storage_stub | A Metal2 stub 0.12 um long on the Q strap of the bit cell | 0.3746 |
 
 The doubled pull-down of Q lets QB win, so the fraction falls, which is the sense expected of the labels. The bias bench on the faulty bit cell reads +478.3 nA at tt against a limit of 20 nA (a run in a scratch clone, not part of CI), so decision_bias would catch it too.
 
-The stub size was found by runs. `tests/cases/stub_study/make_stub.tcl LENGTH` writes the patch for a length, and each length was applied to a clone, built, extracted and run with `signoff sim signoff/puf8x8.toml eval --corner tt --samples 40`. The added capacitance is the sum of every capacitor on Q in the extracted bit cell (`tclsh bench/wiring.tcl`) minus that of the sound cell (1577.64 aF), and the flip-current shift is the bias bench's figure minus that of the sound cell (-1.15 nA).
+The stub size was found by runs. `tests/cases/stub_study/make_stub.tcl LENGTH` writes the patch for a length, and each length was applied to a clone, built, extracted and run with `signoff sim signoff/puf8x8.toml eval --corner tt --samples 40`. The added capacitance is the sum of every capacitor on Q in the extracted bit cell (`tclsh bench/wiring.tcl`) minus that of the sound cell (1577.64 aF), and the flip-current shift is the bias bench's figure at tt minus that of the sound cell (-1.15 nA). The runs below used the repaired layout of commit 7eafda4, which is that of e2cccf5, where the sound array gives 0.4992.
 
 | Stub | Added on Q | Flip-current shift | Ones fraction, mean of 40 | Caught |
 |---|---|---|---|---|
-| 0.05 um | 13.54 aF | +97.4 nA | 0.4289 | no |
-| 0.055 um | not extracted | not run | 0.4246 | no |
-| 0.06 um | 16.23 aF | +116.9 nA | 0.4199 | yes |
-| 0.07 um | not extracted | not run | 0.4094 | yes |
-| 0.1 um | 27.06 aF | +194.8 nA | 0.3797 | yes |
+| 0.07 um | not extracted | not run | 0.4277 | no |
+| 0.075 um | not extracted | not run | 0.4238 | no |
+| 0.08 um | 21.66 aF | +155.9 nA | 0.4176 | yes |
+| 0.1 um | not extracted | not run | 0.3961 | yes |
+| 0.12 um | 32.61 aF | +234.3 nA | 0.3746 | yes |
 
-The eval bench's sensitivity is therefore a load of about 16 aF on one storage node of every cell, or a flip-current shift of about 117 nA (0.13 of the 0.90 uA spread), and the planted stub is 0.06 um. Most of the added capacitance couples Q to the R and BL lines beside the stub, and the coupling to R, which falls at every evaluation, is why the shift is about 7.2 nA per aF rather than the 4 nA per aF of a plain load. Note that the planted stub is caught by 0.0001 of the mean, so any change of the bench, the cell or the seeds can move it across the limit. The stub must then be sized again by the same runs.
+The eval bench's sensitivity is therefore a load of about 22 aF on one storage node of every cell, or a flip-current shift of about 156 nA (0.17 of the 0.90 uA spread). It is coarser than before the repair (16 aF and 117 nA), because the repair moved the mean from 0.478 to 0.499, further from the limit. The planted stub is 0.12 um. Its mean lies 0.045 past the limit, 5.5 standard errors of that mean (0.0083, from the sigma of 0.0524 over its 40 samples), so an unrelated change that redraws the mismatch cannot let it escape by chance (review finding E4). Most of the added capacitance couples Q to the R and BL lines beside the stub, and the coupling to R, which falls at every evaluation, is why the shift is about 7.2 nA per aF rather than the 4 nA per aF of a plain load.
+
+## Array balance
+
+Every cell of the array must decide as an inner cell does, because a systematic difference between Q and QB moves the ones fraction just as it does in the cell. The balance bench (bench/balance.tcl) measures the balancing current of every cell of the extracted puf_array8x8 at once, without mismatch, and the project row array_bias holds the largest of them to 20 nA at tt, ss_cold and ff_hot, the bound of the cell's own decision_bias row.
+
+### Balance bench
+
+The bench inserts a DC current source from VSS into Q of every cell (Ibal_R_C) into a copy of the array's netlist, the same form as the bias bench's source on the cell alone, so a positive current helps Q and a cell that favours Q balances at a negative current. It starts one ngspice in pipe mode, so the netlist and models are loaded once, and runs eight noise-free evaluations in that session. Before each evaluation it sets every source with `alter`, and after it reads the end voltages of every storage pair. Each cell's current is bisected by its own decision.
+
+| Item | Value |
+|---|---|
+| Range | -500 to +500 nA |
+| Evaluations | 8, one a halving, so the last interval is 3.9 nA and the printed current is its middle (an odd multiple of 1.95 nA) |
+| Stimulus | RST high from the operating point, falling at the pin at 0.2 ns with a 30 ps edge. WL low, PRE_N low, WE and D low |
+| Step cap | 10 ps, as the eval bench |
+| End | once every pair is 0.1 V apart after RST has fallen (`stop when`), or 12 ns after the start |
+| Decision | 1 where v(q) > v(qb). A pair under 0.1 V at the end fails the run |
+| Figure | bias_worst_na, the largest absolute current of the 64 cells |
+| Map | balance_map.txt in the run's folder, a row of the array a line, in nA, also printed on stderr |
+
+A cell whose decision never changes in the eight evaluations has no flip inside the range, and the bench fails. A flip within 3.9 nA of an end counts the same way. You can run the bench outside signoff with `tclsh bench/balance.tcl -corner tt -netlist build/extracted/puf_array8x8.spice -dir FOLDER`, add `-seed N` for a sample with mismatch, and widen the range with `-span 5e-6 -steps 12` for such a sample.
+
+The evaluations start from reset rather than from the eval bench's stored checkerboard, which needs a 0.9 ns reset before every release. Both starts gave the same current in every cell at all three CI corners on the array of commit 05fcb44, and the start from reset took 30.7, 65.1 and 25.5 s against 49.4, 89.7 and 51.5 s at tt, ss_cold and ff_hot. At ss_cold ngspice printed "Too many iterations without convergence" with the pause of the stop condition. The same deck without the stop ran to 12 ns without the message and with the same decisions, so the bench takes such a message as part of the pause when it stands on the line of the stop condition or on the next one, and as a failure anywhere else (the read-* cases of tests/balance.test).
+
+### Cause
+
+With the nominal models, the first array (commit 05fcb44) balanced the inner cells of rows 1 to 7 at -1.95 to 13.67 nA, but the cells of column 0 at 45 to 260 nA and those of column 7 at 33 to 213 nA, depending on the corner (maps below). The extracted coupling of the storage nodes in row 3 shows why. The sums count the static nets, which are every net but the R lines and the storage nodes, because the bitlines are held at VDD during an evaluation.
+
+| Cell | Q static (aF) | QB static (aF) | Q minus QB (aF) | Q to the neighbour's Q (aF) | QB to the neighbour's QB (aF) |
+|---|---|---|---|---|---|
+| Column 2 (inner) | 860.5 | 845.1 | 15.4 | 48.4 | 48.4 |
+| Column 0 | 902.6 | 848.4 | 54.2 | none | 48.4 |
+| Column 7 | 898.9 | 854.7 | 44.2 | none | 48.4 |
+
+In an inner cell Q and QB each couple 48.4 aF to the same node of the neighbouring cell, which rises with them after R falls and so carries no current during the decision. The outer node of an edge cell is Q in both edge columns, because odd columns are mirrored, and it couples instead to static nets of the next leaf. In column 0 that is the row driver, whose WL output and VDD nets add 13.2 aF (wl_3), 25.5 aF (VDD) and 6.3 aF (VSS) to Q against an inner cell. In column 7 it is the mirrored end tap, whose VSS and VDD nets add 31.1 aF and 11.6 aF. QB of column 7 also couples 8.3 aF more to VSS. The extra static load slows Q during the common rise, so QB wins more often.
+
+Two probes on copies of the extracted netlist confirmed this (`tclsh bench/study/edge_probe.tcl`, then the balance bench on each copy). The first gave Q of every edge cell the static coupling of an inner cell of the same orientation. The second added capacitors from QB of every edge cell to VSS. Rows 1 to 6 read:
+
+| Netlist | tt, columns 0 / 7 (nA) | ss_cold | ff_hot |
+|---|---|---|---|
+| Extracted, inner cells for comparison | 1.95 | -1.95 | 13.67 |
+| Extracted | 134.77 / 111.33 | 44.92 / 33.20 | 248.05 / 201.17 |
+| Q of the edge cells given an inner cell's static coupling | -13.67 / -29.30 | -9.77 / -13.67 | not run |
+| 38.8 / 28.8 aF from QB to VSS | 9.77 / 17.58 | not run | not run |
+| 41.2 / 33.6 aF from QB to VSS | 1.95 / 1.95 | -1.95 / -1.95 | 9.77 / 5.86 |
+
+A static load on QB balances the static load on Q alike at the three corners, to within one or two steps of the bisection, so the repair is drawn as static loads and needs no dummy column of live cells. The last probe left row 0 at 25.39 nA in columns 2 to 5 at ff_hot. Row 0 sits on the column-cell strip, where Q couples 6.1 aF more to VDD and QB 3.1 aF more to D and PRE_N than in an inner row, and its cells of columns 1 to 6 balance 7.8 nA (tt) and 11.7 nA (ff_hot) higher than those of rows 1 to 6. A further 2.0 aF from QB of row 0 to VSS brought the worst cell to 5.86, 1.95 and 13.67 nA at tt, ss_cold and ff_hot.
+
+### Repair
+
+The repair is the set of Metal2 loads on QB of section Edge loads, with runs set by the balance bench on the extracted array: 1.080 um in column 0, 0.825 um in column 7 and 0.500 um in row 0. The loads couple mostly to BLB, and a little to R, whose fall at every evaluation moves the decision about three times as much per aF as a static load does, so the runs were set by measuring the balance, not the capacitance. They add no device (Magic extracts 936 devices as before, and lvs matches 920 devices and 37 ports) and leave the outline at 27.60 by 56.40 um, so the area per bit stays 24.3 um2.
+
+Balancing currents in nA, before the repair (commit 05fcb44) and after it (commit e2cccf5). Rows 1 to 6 are equal in every map, and columns 2 to 5 differ only where the table shows a range.
+
+| Corner | Row | Column 0 | Column 1 | Columns 2 to 5 | Column 6 | Column 7 |
+|---|---|---|---|---|---|---|
+| tt, before | 0 | 142.58 | 9.77 | 9.77 | 9.77 | 115.23 |
+| | 1 to 6 | 134.77 | 1.95 | 1.95 | 1.95 | 111.33 |
+| | 7 | 138.67 | 1.95 | 5.86 | 1.95 | 111.33 |
+| tt, after | 0 | 1.95 | -1.95 | 1.95 | -1.95 | 5.86 |
+| | 1 to 6 | -9.77 | 1.95 | 1.95 | 1.95 | -5.86 |
+| | 7 | -9.77 | 1.95 | 5.86 | 1.95 | -5.86 |
+| ss_cold, before | 0 | 44.92 | 1.95 | -1.95 | 1.95 | 37.11 |
+| | 1 to 6 | 44.92 | -1.95 | -1.95 | -1.95 | 33.20 |
+| | 7 | 44.92 | -1.95 | -1.95 | -1.95 | 37.11 |
+| ss_cold, after | 0 | -5.86 | -5.86 | -5.86 | -5.86 | -1.95 |
+| | 1 to 6 | -9.77 | -1.95 | -1.95 | -1.95 | -9.77 |
+| | 7 | -9.77 | -1.95 | -1.95 | -1.95 | -9.77 |
+| ff_hot, before | 0 | 259.77 | 25.39 | 25.39 | 25.39 | 212.89 |
+| | 1 to 6 | 248.05 | 13.67 | 13.67 | 9.77 | 201.17 |
+| | 7 | 248.05 | 13.67 | 13.67 | 13.67 | 201.17 |
+| ff_hot, after | 0 | 5.86 | 9.77 | 9.77 | 5.86 | 13.67 |
+| | 1 to 6 | -5.86 | 9.77 | 13.67 | 9.77 | -5.86 |
+| | 7 | -5.86 | 13.67 | 13.67 | 13.67 | -1.95 |
+
+The worst cell moved from 142.58, 44.92 and 259.77 nA to 9.77, 9.77 and 13.67 nA, and array_bias passes at the three CI corners. The maps after the repair are those of the whole signoff run of commit e2cccf5, and the same maps came from runs outside signoff on the same netlist. The runs of the edge columns were set so that the corner cells of row 0, whose loads couple 1.5 aF less to R, stay inside the row as well, which leaves rows 1 to 7 of the edge columns 8 to 20 nA below the inner cells. That is 1 to 2 percent of the 0.90 uA spread of the flip current.
+
+Over the 40 samples at tt the edge columns now read 0.4906 ones against 0.5021 for the inner columns, 0.50 standard errors apart, where the repair is accepted within 2 (section Ones fraction by column and row). Before the repair columns 0 and 7 read 0.3875 and 0.4344.
+
+### Second figures
+
+The balancing current of an array cell is compared with the bias bench on the cell alone, with a load of 20 aF from QB to VSS in both, at tt. A floating source between Q and QB would read half the current, and a source on QB the opposite sign.
+
+| Netlists | Array cell 3 3, shift against its neighbours | Cell alone, shift against the unloaded cell | Ratio |
+|---|---|---|---|
+| Schematic (tests/bias_sim.test, in every CI run) | -82.03 nA | -80.91 nA | 1.014 |
+| Extracted, commit 05fcb44 (runs outside CI) | -66.40 nA (-64.45 against 1.95) | -65.71 nA (-66.86 against -1.15) | 1.010 |
+
+tests/bias_sim.test holds the ratio to 0.8 to 1.25 and the unloaded cells of the symmetric schematic array to within 4 nA. tests/balance.test checks the bisection on made-up decisions: cells at known flip currents, a cell that never flips either way, a cell whose decision runs the wrong way, a dropped or garbled decision, the worst cell in both orders, and logs with a missing, doubled, garbled or unknown node, a missing end time, an ngspice error and the 0.1 V limit on both sides.
 
 ## Cell characterisation
 
@@ -511,12 +610,12 @@ The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) put
 
 ## Sign-off
 
-`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit 2ce3632, 11.3 min wall and 54.1 CPU minutes on 8 cores shared with other runs). These items pass:
+`signoff run signoff/puf8x8.toml` ends in SIGNOFF OPEN (commit e2cccf5 in a clone without shared/ beside it, so lock was not applicable, 11.8 min wall and 60.4 CPU minutes on 8 cores). These items pass:
 
 - drc, lvs and pex of puf_pair, puf_bitcell, puf_column, puf_rowdriver and puf_array8x8, where lvs of the array matches 920 devices and 37 ports with sizes;
 - drc and pex of puf_tap and puf_guard;
-- the binding rows pattern (0 errors at tt, ss_cold and ff_hot), reset_to_resolved (worst 1.777, 4.782 and 1.421 ns), ones_fraction (0.4777) and inter_hd (50.12 percent);
-- the project rows of the bit cell, of SRAM mode (sram_margin, pattern_read_margin, split_against_hand) and of the evaluation (reset_residual, cycle_against_hand), and the goal on spec.reset_residual;
+- the binding rows pattern (0 errors at tt, ss_cold and ff_hot), reset_to_resolved (worst 1.657, 4.649 and 1.364 ns), ones_fraction (0.4992) and inter_hd (50.66 percent);
+- the project rows of the bit cell, of SRAM mode (sram_margin, pattern_read_margin, split_against_hand) and of the evaluation (reset_residual, cycle_against_hand), the array row array_bias (worst 9.77, 9.77 and 13.67 nA at tt, ss_cold and ff_hot), and the goal on spec.reset_residual;
 - all six planted faults.
 
 | Fault | Patch | Caught by | Figure |
@@ -525,8 +624,8 @@ The planted fault pmos_strip_lowered (tests/faults/pmos_strip_lowered.patch) put
 | storage_bitline_short_lvs | Metal1 strap and Via1 joining Q to BL in the bit cell | lvs:puf_array8x8 | 285 nets in the layout against 349 in the schematic |
 | storage_bitline_short_pattern | the same | spec:pattern | 124 errors at each of tt, ss_cold and ff_hot |
 | guard_ring_removed | the tiler leaves the ring out | `make check-layout` | "no closed substrate-tie ring" |
-| nor_pulldown_doubled | XNQ of puf_pair 1.0 um wide | spec:ones_fraction | 0.2664 |
-| storage_stub | Metal2 stub of 0.06 um on Q | spec:ones_fraction | 0.4199 |
+| nor_pulldown_doubled | XNQ of puf_pair 1.0 um wide | spec:ones_fraction | 0.2785 |
+| storage_stub | Metal2 stub of 0.12 um on Q | spec:ones_fraction | 0.3746 |
 
 The pattern and eval benches still print their figures on a faulty array, so every fault is caught by its figure, not by a crash. The lvs items of puf_tap and puf_guard are open as 'tool:' rows of signoff/pending, because signoff refuses lvs on a cell whose schematic holds no device. The lvs of puf_array8x8, with every tap and ring piece in place, and the structural check stand in for them. The rows raw_ber, kept_alg3 and noise_sigma are open under signoff/pending because their benches (noise, trim) are later steps. The stretch row cell_area is printed as missed, and energy_per_eval as met.
 
@@ -551,24 +650,27 @@ CI must end within 60 minutes on 2 cores, and signoff runs the samples of a benc
 
 Note two costs of the noise sources. ngspice restarts its step at about 1 ps after every PWL breakpoint, so a run with sources takes about 4.5 points for every grid interval, four times the points of the same run without them. At ss_cold the sparse solver also takes a much worse pivot order with the sources in place (29877 fill-ins against 3302), which doubles the cost a point.
 
-The table below is rebuilt from these costs. Measured lines come from the whole signoff run of commit 2ce3632, as the sum of the ngspice times of their runs. The noise line is estimated for 40 evaluations a sample of about 0.5 ns at tt, each about 125 points at 20 ms, with one netlist load and one tau run a sample.
+The table below is rebuilt from these costs. Measured lines come from the whole signoff run of commit 2ce3632, as the sum of the ngspice times of their runs, and the eval, pair and balance lines from that of commit e2cccf5. The noise line is estimated for 40 evaluations a sample of about 0.5 ns at tt, each about 125 points at 20 ms, with one netlist load and one tau run a sample.
 
 | Item | Runs in CI | Each | CPU minutes | Plan |
 |---|---|---|---|---|
 | Layout build, drc, lvs, pex, structural check | all cells and the block | | 0.6 | 5 |
 | Bit cell benches | cell and bias at 3 corners, latch 40 samples | | 1.7 | 2 |
 | sram and pattern | 3 corners each | 11 s and 65 to 75 s | 4.6 | 5 |
-| eval | 40 samples at tt, ss_cold and ff_hot | 9.4, 15.6 and 7.3 s | 21.6 | 9 |
-| pair | 40 samples at tt | 20.5 s | 13.7 | 4 |
+| eval | 40 samples at tt, ss_cold and ff_hot | 9.1, 15.3 and 7.6 s | 21.3 | 9 |
+| pair | 40 samples at tt | 21.1 s | 14.1 | 4 |
+| balance | nominal models at tt, ss_cold and ff_hot, 8 evaluations each in one ngspice session | 26.0, 57.4 and 21.2 s | 1.7 | 2 |
 | Faults | pmos_strip_lowered 1.1, nor_pulldown_doubled 5.4, storage_stub 5.4, storage_bitline_short 3.4, builds | | 15.5 | 13 |
-| Own tests and readers | tests/all.tcl, bench/ones.tcl, tests/check/responses.py | | about 3 | 6 |
-| Measured so far | | | 60.7 | |
+| Own tests and readers | tests/all.tcl (with the array balance of tests/bias_sim.test), bench/ones.tcl, tests/check/responses.py | | about 4 | 6 |
+| Measured so far | | | 63.5 | |
 | noise (step 4, estimate) | 40 samples at tt | about 106 s | about 71 | 30 |
 | trim (step 5, the plan's estimate, not measured again) | 40 samples at tt | 37 s | 25 | 25 |
 | Views (step 6, the plan's estimate) | characterisation at 3 corners, Icarus | | about 3 | |
-| Total | | | about 160 | 99 |
+| Total | | | about 163 | 99 |
 
 The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget (the whole CI of commit a4e086c took 49.7 CPU minutes and 27.3 minutes on 2 cores, section Run times), but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
+
+The balance bench releases every evaluation from RST high and met the same message at ss_cold. There it was printed with the pause of the `stop when` condition, not by a failed analysis: the same deck without the stop ran to 12 ns with no message and the same decisions (section Array balance). ngspice prints the last message of its step control with a pause, and that can be a convergence failure that a smaller step had already cured. Whether the pair bench's stop at 0.74 ns was such a pause was not checked, and its release from RST high was not run again.
 
 ## Run times
 
@@ -596,11 +698,15 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | Faults nor_pulldown_doubled and storage_stub (40 eval runs at tt each, commit 2ce3632) | | 5.4 min each |
 | Whole `signoff run signoff/puf8x8.toml` (commit eacb029) | 3.9 min | 13.0 min |
 | Whole `signoff run signoff/puf8x8.toml` (commit 2ce3632, 8 cores shared with other runs) | 11.3 min | 54.1 min |
+| Whole `signoff run signoff/puf8x8.toml` (commit e2cccf5, 8 cores) | 11.8 min | 60.4 min |
+| balance bench, one corner (tt 26.0 s, ss_cold 57.4 s, ff_hot 21.2 s, commit e2cccf5) | 21 to 57 s | 21 to 57 s |
+| balance bench started from stored data, one corner on the array of commit 05fcb44 (not in CI) | 49 to 90 s | 49 to 90 s |
 | cell bench, 40 samples on 4 cores (not in CI) | 34 s | 124 s |
 | bias bench, 40 samples on 8 cores (not in CI) | 2.0 min | 14 min |
 | pattern and sram benches at the six corners outside CI, one run each (not in CI) | 70 to 78 s and about 25 s a run | |
 | `tclsh tests/all.tcl` on 2 cores, inside CI | 106 s | |
 | tests/bias_sim.test (three bisections) on 2 cores | 69 s | |
+| tests/bias_sim.test (three bisections and one array balance) on 8 cores | 88 s | |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 8012ba7 beside a read-only copy of shared/, empty HOME | 8.9 min | 13.2 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit efdfe00 beside a read-only copy of shared/, empty HOME (sign-off rows 995 s, faults 431 s, tests 103 s) | 25.7 min | 46.6 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit a4e086c beside a read-only copy of shared/, empty HOME (sign-off rows 1019 s, faults 528 s, tests 80 s) | 27.3 min | 49.7 min |
