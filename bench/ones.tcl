@@ -201,41 +201,34 @@ proc ones::summary {values} {
     return [list [mean $values] [standardError $values]]
 }
 
+# Ones fractions of two bit groups and their difference, second minus first, a value a sample
+proc ones::groups {responses first second} {
+    set one [indices $first]
+    set two [indices $second]
+    set firsts {}
+    set seconds {}
+    set differences {}
+    foreach bits $responses {
+        set a [fraction $bits $one]
+        set b [fraction $bits $two]
+        lappend firsts $a
+        lappend seconds $b
+        lappend differences [expr {$b - $a}]
+    }
+    return [list $firsts $seconds $differences]
+}
+
 # Tabulate the eval responses
 proc ones::tables {responses} {
     variable rows
     variable columns
     set result [dict create]
-    set unmirrored [indices unmirrored]
-    set mirrored [indices mirrored]
-    set plain {}
-    set flipped {}
-    set difference {}
-    foreach bits $responses {
-        set a [fraction $bits $unmirrored]
-        set b [fraction $bits $mirrored]
-        lappend plain $a
-        lappend flipped $b
-        lappend difference [expr {$b - $a}]
-    }
+    lassign [groups $responses unmirrored mirrored] plain flipped difference
     dict set result unmirrored [summary $plain]
     dict set result mirrored [summary $flipped]
     dict set result difference [summary $difference]
     dict set result all [mean [concat $plain $flipped]]
-
-    # Edge columns against the inner ones, sample by sample
-    set edge [indices edge]
-    set inner [indices inner]
-    set outer {}
-    set middle {}
-    set apart {}
-    foreach bits $responses {
-        set a [fraction $bits $edge]
-        set b [fraction $bits $inner]
-        lappend outer $a
-        lappend middle $b
-        lappend apart [expr {$a - $b}]
-    }
+    lassign [groups $responses inner edge] middle outer apart
     dict set result edge [summary $outer]
     dict set result inner [summary $middle]
     dict set result edge_difference [summary $apart]
