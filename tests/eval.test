@@ -81,6 +81,16 @@ test testbench-rst {RST has its 30 ps edges at the pulse times} -body {
     set points
 } -result {0 0 5e-11 0 8e-11 {vdd} 1.08e-09 {vdd} 1.11e-09 0}
 
+test testbench-reset {a start from reset holds RST high from the operating point and sets no stored data} -body {
+    set text [evaluation::testbench XDUT 0.12e-9 1.2 reset]
+    regexp -line {^VRST rst 0 pwl\((.*)\)$} $text -> points
+    list $points [regexp {\.ic } $text]
+} -result {{0 {vdd} 2e-10 {vdd} 2.3e-10 0} 0}
+
+test testbench-start {an unknown start fails} -body {
+    evaluation::testbench XDUT 1e-9 1.2 warm
+} -returnCodes error -result {start 'warm' is neither stored nor reset}
+
 test least-tree {the least of five terms nests min() pairwise} -body {
     evaluation::least {a b c d e}
 } -result {min(min(min(a,b),min(c,d)),e)}
