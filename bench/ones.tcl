@@ -302,6 +302,19 @@ proc ones::row {label args} {
     puts [format "%-12s%s" $label [join $args ""]]
 }
 
+# Print two groups and their difference as one table
+proc ones::groupTable {tables title names difference} {
+    row $title [format %12s ones] [format %12s se]
+    foreach name $names {
+        lassign [dict get $tables $name] average error
+        row $name [format %12.6f $average] [format %12.6f $error]
+    }
+    lassign [dict get $tables $difference] average error
+    row difference [format %12.6f $average] [format %12.6f $error] \
+        [format "%10.2f se" [units $average $error]]
+    puts ""
+}
+
 proc ones::main {argv} {
     set options [options $argv]
     dict with options {}
@@ -321,30 +334,12 @@ proc ones::main {argv} {
     }
     puts stderr "checked every ones_fraction and hd_percent against its responses"
 
-    # Mirrored and unmirrored columns
+    # Mirrored against unmirrored, and edge against inner columns
     set tables [tables $responses]
     set overall [dict get $tables all]
     puts "ones fraction at $corner over $samples eval runs"
-    row columns [format %12s ones] [format %12s se]
-    foreach name {unmirrored mirrored} {
-        lassign [dict get $tables $name] average error
-        row $name [format %12.6f $average] [format %12.6f $error]
-    }
-    lassign [dict get $tables difference] average error
-    row difference [format %12.6f $average] [format %12.6f $error] \
-        [format "%10.2f se" [units $average $error]]
-    puts ""
-
-    # Edge and inner columns
-    row edges [format %12s ones] [format %12s se]
-    foreach name {edge inner} {
-        lassign [dict get $tables $name] average error
-        row $name [format %12.6f $average] [format %12.6f $error]
-    }
-    lassign [dict get $tables edge_difference] average error
-    row difference [format %12.6f $average] [format %12.6f $error] \
-        [format "%10.2f se" [units $average $error]]
-    puts ""
+    groupTable $tables columns {unmirrored mirrored} difference
+    groupTable $tables edges {edge inner} edge_difference
 
     # Each column and row
     foreach kind {column row} {

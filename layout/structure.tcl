@@ -381,6 +381,17 @@ proc kp::unenclosed_device {ties devices} {
     return ""
 }
 
+# Instances in a cell of any of the listed cells
+proc kp::count_listed {mags cell listed} {
+    set count 0
+    foreach use [dict get $mags $cell uses] {
+        if {[lindex $use 0] in $listed} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # Check one built layout against its record, and return a summary
 # Every failure raises an error whose message says what is wrong.
 proc kp::check_structure {gds cell record_path scratch} {
@@ -460,12 +471,7 @@ proc kp::check_loaded {gds cell record} {
     }
 
     # Ring segments
-    set segments 0
-    foreach use [dict get $mags $cell uses] {
-        if {[lindex $use 0] in [dict get $record ring_cells]} {
-            incr segments
-        }
-    }
+    set segments [count_listed $mags $cell [dict get $record ring_cells]]
     if {$segments != [dict get $record ring_segments]} {
         error "$cell: found $segments ring segments where the record has [dict get $record ring_segments]"
     }
@@ -477,12 +483,7 @@ proc kp::check_loaded {gds cell record} {
     }
 
     # Edge loads
-    set loads 0
-    foreach use [dict get $mags $cell uses] {
-        if {[lindex $use 0] in [dict get $record load_cells]} {
-            incr loads
-        }
-    }
+    set loads [count_listed $mags $cell [dict get $record load_cells]]
     if {$loads != [dict get $record edge_loads]} {
         error "$cell: found $loads edge loads where the record has [dict get $record edge_loads]"
     }
