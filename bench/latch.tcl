@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
 source [file join $here cellnet.tcl]
 source [file join $here offset.tcl]
+source [file join $here noisesource.tcl]
 
 namespace eval latch {
     variable sweep_v 0.15
@@ -103,6 +104,9 @@ proc latch::main {argv} {
         set probe [dict get $device probe]
         format "print %s\[gm\] %s\[gds\] %s\[gmb\] %s\[ids\]" $probe $probe $probe $probe
     }] \n]
+    set transfer [file join [dict get $run dir] transfer.txt]
+    set spectrum [file join [dict get $run dir] spectrum.txt]
+    file delete $transfer $spectrum
     set deck [spice::deck $run meta "metastable point" "[testbench $run]
 IK 0 q pwl(0 0 1p $kick_a)
 IAC 0 q dc 0 ac 1
@@ -123,7 +127,9 @@ meas ac f3 when z=z3
 let tau_ac = 1 / (2 * pi * f3)
 echo fig z0 \$&z0
 echo fig tau_ac \$&tau_ac
-let fstart = f3 / 100
+echo fig pole \$&f3
+wrdata $transfer z
+let fstart = f3 / 1000
 let fstop = f3 * 100
 let tstop = 20 * tau_ac
 let tmax = tau_ac / 50
@@ -132,6 +138,8 @@ set tmax = \$&tmax
 noise v(q,qb) vnref dec 20 \$&fstart \$&fstop
 let noise = onoise_total
 echo fig noise \$&noise
+setplot noise1
+wrdata $spectrum onoise_spectrum
 tran \$tmax \$tstop 0 \$tmax
 let d = v(q) - v(qb)
 let d0 = d\[0\]
@@ -142,7 +150,7 @@ let tau_tran = (t20 - t2) / ln(10)
 echo fig start \$&d0
 echo fig tau_tran \$&tau_tran"]
     set text [spice::run $run $deck]
-    set figures [spice::figures $text {split level z0 tau_ac noise start tau_tran}]
+    set figures [spice::figures $text {split level z0 tau_ac pole noise start tau_tran}]
     foreach {name value} [list op [dict get $figures split] tran [dict get $figures start]] {
         if {abs($value - $offset) > $landing_v} {
             error "the $name point lies [format %.3g [expr {($value - $offset) * 1e3}]] mV from the metastable point"
@@ -176,6 +184,34 @@ echo fig tau_tran \$&tau_tran"]
     spice::report offset_pair_mv [expr {[offset::total $terms vt pulldown] * 1e3}]
     spice::report pair_pelgrom_mv [expr {[offset::pair $terms] * 1e3}]
     spice::report offset_to_noise [expr {[offset::total $terms] / $noise}]
+
+    # Size the differential source from the same point
+    set source [size [dict get $figures pole] $transfer $spectrum]
+    spice::report sigma_meta_mv [expr {sqrt([dict get $source variance]) * 1e3}]
+    spice::report band_outside_percent [expr {[dict get $source outside] * 100}]
+    spice::report source_white_pa [expr {sqrt([dict get $source white]) * 1e12}]
+    spice::report source_flicker [dict get $source flicker]
+    spice::report transfer_over_hand [expr {[dict get $figures z0] * $g / 2.0}]
+}
+
+# Reference variance and the differential source of the metastable point
+# The source's density is the output density over its own measured transfer.
+proc latch::size {pole transfer spectrum} {
+    set low [expr {$pole * $noisesource::band_low}]
+    set high [expr {$pole * $noisesource::band_high}]
+    set outside [noisesource::band_check $low $high $pole]
+    set ac [spice::columns $transfer 1]
+    set noise [spice::columns $spectrum 1]
+    set frequencies [lmap row $ac { lindex $row 0 }]
+    set magnitudes [lmap row $ac { lindex $row 1 }]
+    set noise_frequencies [lmap row $noise { lindex $row 0 }]
+    set output [lmap row $noise { expr {[lindex $row 1] ** 2} }]
+    set variance [noisesource::integrate $noise_frequencies $output $low $high]
+    set density [lmap f $noise_frequencies value $output {
+        expr {$value / [noisesource::at $frequencies $magnitudes $f] ** 2}
+    }]
+    lassign [noisesource::fit $noise_frequencies $density $low $pole] white flicker
+    return [dict create variance $variance outside $outside white $white flicker $flicker]
 }
 
 if {[info script] eq $::argv0} {

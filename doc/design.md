@@ -587,6 +587,26 @@ At tt the hand figure splits into the pull-down pair (13.75 mV), the QB-gated PM
 
 tau is two to three times the early estimate of 20 to 25 ps because each storage node carries about 5 fF, much of it overlap and junction capacitance of the pull-down, the end dummy and the access device. The noise step, the evaluation window and the budget of the noise and trim benches must be planned from these figures (review finding O2). At ss_cold the slowest of 64 cells in 40 chips starts a few uV from balance and needs about 12 tau, or about 5.3 ns after R falls, which is inside the 10 ns cycle but leaves less room than the plan assumed.
 
+### Noise reference and source
+
+The latch bench also gives the noise reference of the noise and trim benches. At the metastable point it integrates the .noise output of v(q, qb) from a thousandth to a hundred times the pole frequency 1/(2 pi tau), which leaves 0.70 percent of a one-pole integral outside, and prints it as sigma_meta_mv. The bench fails when the band leaves more than 1 percent outside (bench/noisesource.tcl, tests/noisesource.test). The integral is taken again in Tcl from the written spectrum, and it agrees with ngspice's onoise_total to four digits.
+
+Each cell of the noise bench gets one differential current source between Q and QB. Its density is the output density over the squared transfer of the same floating source, measured by the AC run at the same point, and it is fitted as a white part plus K/f between a thousandth of the pole and the pole. The white amplitude of a series of step NT is sqrt(S / (2 NT)), divided by the square root of the variance that a linearly interpolated series keeps behind the pole (0.861 at NT = tau/3, the same integral as scipy's quad to four digits).
+
+| Figure | tt, nominal | tt, 40 samples |
+|---|---|---|
+| sigma_meta | 1.455 mV | 1.452 to 1.462 mV |
+| Band left outside | 0.70 percent | 0.70 percent |
+| White density of the source | 0.898 pA/sqrt(Hz) | 0.854 to 0.945 pA/sqrt(Hz) |
+| Flicker part K | 1.77e-17 A^2 | 1.48e-17 to 2.22e-17 A^2 |
+| Low-frequency transfer over 2/g | 1.000 | 1.000 |
+
+The nominal column is `tclsh bench/latch.tcl -corner tt -netlist extracted -dir FOLDER` and the sample column `signoff sim signoff/puf8x8.toml latch --corner tt --samples 40 -j 8`, both on the extraction of commit 52070d8 (the layout of this tree). The floating source sees the two node admittances in series, so its transfer is 2/g at low frequency, and the measured value agrees with 2/g from the slope of the sweep. The flicker corner of the source lies near 20 MHz, and the 1/f part adds about 2 percent to the band's variance.
+
+The repeatable series are drawn in Tcl (bench/noisesource.tcl). Each white stretch comes from the seed, the evaluation and the cell, hashed into the seed of Tcl's generator, and the 1/f part is a sum of Lorentzian components, two a decade, drawn from the seed and the cell so that it runs on through every evaluation. A series is written as a behavioural current pwl(time, ...) with flat zeros at both ends, because ngspice extrapolates pwl() from its end segments. tests/noisesource.test draws each series twice and requires identical values, and a second seed must change them.
+
+The static case (one half of the latch with R low and its input tied to its output, compared with its own .noise) and the cost run of the noisy evaluations are not built yet. A first run of the static half at tt, outside the project, found its trip point at 0.554 V, a pole of 5.42 GHz (tau 29 ps) and 1.29 mV of .noise from 1 kHz to 10 THz. At NT = 18 ps a linearly interpolated series keeps only 0.76 of the variance behind that pole, so the amplitude correction above is needed for the static case to pass.
+
 ### Decision in current terms
 
 The trim of a later step measures code weights, cell offsets and noise as the current at Q that changes the decision after R falls. In those terms the offset-to-noise ratio is smaller than the static one, because the pull-up stacks, not the pull-down pair, set most of the decision. On the extracted cell at tt the flip current spreads with a sigma of 0.90 uA over 40 samples (the bias run above), and g times the noise sigma is 92.0 uS times 1.45 mV, or 133 nA, which gives a ratio of 6.8 against 12.3 from the static offset. On the schematic cell the study of the second review found 4.4 by the same measure and 6.5 against a fitted noise current (doc/design_review.rst). Both are near the plan's floor of five, which bears on the kept_alg3 row, so the noise and trim benches must use the current form.
