@@ -605,7 +605,16 @@ The nominal column is `tclsh bench/latch.tcl -corner tt -netlist extracted -dir 
 
 The repeatable series are drawn in Tcl (bench/noisesource.tcl). Each white stretch comes from the seed, the evaluation and the cell, hashed into the seed of Tcl's generator, and the 1/f part is a sum of Lorentzian components, two a decade, drawn from the seed and the cell so that it runs on through every evaluation. A series is written as a behavioural current pwl(time, ...) with flat zeros at both ends, because ngspice extrapolates pwl() from its end segments. tests/noisesource.test draws each series twice and requires identical values, and a second seed must change them.
 
-The static case (one half of the latch with R low and its input tied to its output, compared with its own .noise) and the cost run of the noisy evaluations are not built yet. A first run of the static half at tt, outside the project, found its trip point at 0.554 V, a pole of 5.42 GHz (tau 29 ps) and 1.29 mV of .noise from 1 kHz to 10 THz. At NT = 18 ps a linearly interpolated series keeps only 0.76 of the variance behind that pole, so the amplitude correction above is needed for the static case to pass.
+The static case is not a bench of the project yet, and the cost run of the noisy evaluations was not made. A first trial of the static case ran outside the project at tt on the extracted bit cell, with the gates of each half tied to its own node and R low, so each node sits at its trip point (0.554 V). Its own pole is 5.42 GHz (tau 29 ps), its .noise in the band is 1.183 mV, and the fit gives 1.27 pA/sqrt(Hz) white and K = 3.5e-17 A^2. One current source into Q, sized by the rules above at NT = 18 ps (a loss of 0.767 behind that pole), drove a 2 us transient, and the variance after 20 ns was compared with the band's .noise variance.
+
+| Form | Step cap | Points | ngspice time | Variance over .noise |
+|---|---|---|---|---|
+| trnoise (a breakpoint at every grid point) | 18 ps | 490,444 | 110 s | 1.006 |
+| pwl(time, ...), 111 stretches of 1000 steps | 18 ps | 111,119 | 41 to 44 s | 0.905 |
+| pwl(time, ...) | 12 ps | 166,674 | 49 s | 0.968 |
+| pwl(time, ...) | 9 ps | 222,229 | 71 s | 0.972 |
+
+The behavioural form gave the same variance to all printed digits in two runs. At a cap equal to NT it loses a further 10 percent, because ngspice samples the series at its own time points, so the noise bench's cap must be lowered to about 12 ps at tt (two thirds of NT), which adds half again to the points of every noise window. These runs were made with the scripts of a scratch folder, and the project's static bench (with its row noise_static) is still to be written from them.
 
 ### Decision in current terms
 
