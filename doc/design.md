@@ -741,5 +741,6 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit a4e086c beside a read-only copy of shared/, empty HOME (sign-off rows 1019 s, faults 528 s, tests 80 s) | 27.3 min | 49.7 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit f017b9c beside a read-only copy of shared/, empty HOME (sign-off rows 1415 s, faults 579 s) | 36.7 min | 66.2 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit f84b45a beside a read-only copy of shared/, empty HOME (sign-off rows 1646 s, faults 701 s) | 41.9 min | 77.0 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit 933d3ce beside a read-only copy of shared/, empty HOME (faults 860 s, tests/model.test 43 s) | 47.0 min | 84.1 min |
 
 The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The CI run of commit a4e086c, with those logs committed, exited 0 with 566 tests passed, all six faults caught and SIGNOFF OPEN. The CI runs of commits f017b9c and f84b45a, with the balance bench and the edge repair, exited 0 with 635 tests passed, all six faults caught and SIGNOFF OPEN. They made the same simulations, and f84b45a changed only the printing of the ones tables and the counting of the structural check, yet they took 66.2 and 77.0 CPU minutes. The cause of that spread was not found, as for the earlier runs. The budget of CI against these times is in the section Budget.
