@@ -119,7 +119,7 @@ let level = (v(q) + v(qb)) / 2
 echo fig split \$&split
 echo fig level \$&level
 $probes
-ac dec 40 1e6 1e13
+ac dec 40 1e3 1e13
 let z = mag(v(q) - v(qb))
 let z0 = z\[0\]
 let z3 = z0 / sqrt(2)
@@ -129,8 +129,8 @@ echo fig z0 \$&z0
 echo fig tau_ac \$&tau_ac
 echo fig pole \$&f3
 wrdata $transfer z
-let fstart = f3 / 1000
-let fstop = f3 * 100
+let fstart = f3 * $noisesource::band_low
+let fstop = f3 * $noisesource::band_high
 let tstop = 20 * tau_ac
 let tmax = tau_ac / 50
 set tstop = \$&tstop

@@ -8,6 +8,12 @@ namespace eval noisesource {
     variable band_low 1e-3
     variable band_high 100.0
 
+    # Noise step over the latch's regeneration time constant, and step cap over the noise step
+    # A behavioural pwl() source is sampled only where the solver steps, so the cap must lie
+    # below the step, or the series is interpolated twice and loses variance.
+    variable step_over_tau [expr {1.0 / 3.0}]
+    variable cap_over_step [expr {2.0 / 3.0}]
+
     # Flicker is carried by Lorentzian components, this many a decade
     variable flicker_per_decade 2
 
