@@ -603,18 +603,36 @@ Each cell of the noise bench gets one differential current source between Q and 
 
 The nominal column is `tclsh bench/latch.tcl -corner tt -netlist extracted -dir FOLDER` and the sample column `signoff sim signoff/puf8x8.toml latch --corner tt --samples 40 -j 8`, both on the extraction of commit 52070d8 (the layout of this tree). The floating source sees the two node admittances in series, so its transfer is 2/g at low frequency, and the measured value agrees with 2/g from the slope of the sweep. The flicker corner of the source lies near 20 MHz, and the 1/f part adds about 2 percent to the band's variance.
 
+The AC run starts at 1 kHz, because the band of the slow corner begins below 1 MHz. At the other two CI corners the nominal figures are as follows (`tclsh bench/latch.tcl -corner CORNER -netlist extracted -dir FOLDER`, same extraction). The noise bench runs at tt only.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| tau from the AC pole | 340 ps | 27 ps |
+| sigma_meta | 1.167 mV | 1.800 mV |
+| White density of the source | 0.288 pA/sqrt(Hz) | 1.559 pA/sqrt(Hz) |
+| Flicker part K | 2.9e-19 A^2 | 1.35e-16 A^2 |
+| Low-frequency transfer over 2/g | 1.000 | 1.000 |
+
 The repeatable series are drawn in Tcl (bench/noisesource.tcl). Each white stretch comes from the seed, the evaluation and the cell, hashed into the seed of Tcl's generator, and the 1/f part is a sum of Lorentzian components, two a decade, drawn from the seed and the cell so that it runs on through every evaluation. A series is written as a behavioural current pwl(time, ...) with flat zeros at both ends, because ngspice extrapolates pwl() from its end segments. tests/noisesource.test draws each series twice and requires identical values, and a second seed must change them.
 
-The static case is not a bench of the project yet, and the cost run of the noisy evaluations was not made. A first trial of the static case ran outside the project at tt on the extracted bit cell, with the gates of each half tied to its own node and R low, so each node sits at its trip point (0.554 V). Its own pole is 5.42 GHz (tau 29 ps), its .noise in the band is 1.183 mV, and the fit gives 1.27 pA/sqrt(Hz) white and K = 3.5e-17 A^2. One current source into Q, sized by the rules above at NT = 18 ps (a loss of 0.767 behind that pole), drove a 2 us transient, and the variance after 20 ns was compared with the band's .noise variance.
+### Static case
 
-| Form | Step cap | Points | ngspice time | Variance over .noise |
+The static bench (bench/static.tcl) checks the source sizing and the repeatable form on a circuit whose variance .noise gives exactly. It copies the extracted bit cell with the gates of each half's pulldown and upper device moved to the half's own node, so each half is an inverter tied to itself and sits at its trip point (0.554 V at tt) with R low. The half is sized by the same rules as the latch, from its own pole and its own .noise, and one current source into Q drives a transient of 0.5 us. The variance after the first 5 ns, weighted by time, is divided by the band's .noise variance. The bench runs the repeatable series, written as behavioural pwl(time, ...) sources of 1000 grid steps each, and trnoise of the same amplitude, both at the noise step and step cap of the noise bench at the corner (tau/3 and two thirds of that, where tau is the latch's regeneration time constant, 54 ps at tt).
+
+At tt the half has its pole at 5.42 GHz (tau 29 ps), 1.183 mV in the band, 1.27 pA/sqrt(Hz) white and K = 3.5e-17 A^2, so its pole is twice as fast as the latch's, and the interpolation loss at a given step is larger than in the noise bench. The project row noise_static holds the ratio of the repeatable form within 0.9 to 1.1 at tt. The trnoise ratio is printed under the stretch row noise_static_trnoise, because ngspice's trnoise draws change from run to run whatever rndseed is set.
+
+| Step | Step cap | Points of the series run | Series ratio, seeds 1, 2, 3 | trnoise ratio, three runs |
 |---|---|---|---|---|
-| trnoise (a breakpoint at every grid point) | 18 ps | 490,444 | 110 s | 1.006 |
-| pwl(time, ...), 111 stretches of 1000 steps | 18 ps | 111,119 | 41 to 44 s | 0.905 |
-| pwl(time, ...) | 12 ps | 166,674 | 49 s | 0.968 |
-| pwl(time, ...) | 9 ps | 222,229 | 71 s | 0.972 |
+| 18 ps | 12 ps | 41,674 | 0.977, 0.975, 0.964 | 0.969, 0.968, 0.977 |
+| 18 ps | 18 ps | 27,786 | 0.915, 0.913, 0.902 | 1.003, 1.032, 0.994 |
+| 27 ps | 13.5 ps | 37,044 | 0.977, 0.971, 0.956 | 1.012, 1.027, 1.033 |
+| 27 ps | 18 ps | 27,785 | 0.969, 0.966, 0.949 | 0.953, 0.999, 0.976 |
+| 27 ps | 27 ps | 18,527 | 0.891, 0.888, 0.871 | 0.993, 0.967, 0.980 |
+| 36 ps | 24 ps | 20,841 | 0.964, 0.949, 0.953 | 0.945, 0.971, 0.947 |
 
-The behavioural form gave the same variance to all printed digits in two runs. At a cap equal to NT it loses a further 10 percent, because ngspice samples the series at its own time points, so the noise bench's cap must be lowered to about 12 ps at tt (two thirds of NT), which adds half again to the points of every noise window. These runs were made with the scripts of a scratch folder, and the project's static bench (with its row noise_static) is still to be written from them.
+Each row is `tclsh bench/static.tcl -corner tt -netlist extracted -dir FOLDER -step STEP -cap CAP` with the series seed set to 1, 2 and 3 (static::noise_seed) on the extraction of commit 52070d8. A cap equal to the step loses a further 9 to 12 percent, because ngspice samples the series only at its own time points and interpolates it a second time. A cap of two thirds of the step passes at every step tried, up to 1.23 times the half's tau, so the rule is set as a ratio (noisesource::cap_over_step). The bench takes 16 to 18 s, of which the series run is 7.4 s and the trnoise run 7.0 s.
+
+A first trial before the bench ran 2 us transients with scratch scripts on the same circuit. trnoise at an 18 ps cap gave 1.006 (490,444 points, 110 s), and the behavioural form gave 0.905 at an 18 ps cap, 0.968 at 12 ps and 0.972 at 9 ps. Both agree with the bench.
 
 ### Decision in current terms
 
@@ -715,6 +733,7 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | `make check-layout` (puf_pair 0.4 s, puf_array8x8 8.0 s) | 8.4 s | 8.2 s |
 | cell bench, one corner | 4.5 s | 4.8 s |
 | latch bench, one corner | 1.9 s | 2.3 s |
+| static bench at tt (series run 7.4 s, trnoise run 7.0 s) | 16 to 18 s | 16 to 18 s |
 | bias bench, one corner | 21 to 24 s | 21 to 24 s |
 | latch bench, 40 samples on 4 cores | 10 s | 33 s |
 | sram bench, one corner (transient 21.9 to 25.0 s, read current 2.9 to 3.6 s) | 25 to 29 s | 25 to 29 s |
