@@ -11,7 +11,7 @@ namespace eval noisesource {
     # Noise step over the latch's regeneration time constant, and step cap over the noise step
     # A behavioural pwl() source is sampled only where the solver steps, so the cap must lie
     # below the step, or the series is interpolated twice and loses variance.
-    variable step_over_tau [expr {1.0 / 3.0}]
+    variable step_over_tau 0.5
     variable cap_over_step [expr {2.0 / 3.0}]
 
     # Flicker is carried by Lorentzian components, this many a decade
@@ -239,7 +239,8 @@ proc noisesource::gaussian {seed stream cell count} {
 # 1/f current of one cell at increasing times, as a sum of Lorentzian components
 # Every component is an Ornstein-Uhlenbeck process of variance K ln(10) / per_decade, which
 # sums to K/f between the lowest and highest corner. It is drawn on stream 0, so it runs on
-# through every evaluation of a run.
+# through every evaluation of a run. The draws are taken time by time, so the values at the
+# first times do not change when more times follow.
 proc noisesource::flicker {seed cell times flicker low high} {
     variable pi
     variable flicker_per_decade
@@ -252,15 +253,15 @@ proc noisesource::flicker {seed cell times flicker low high} {
     set spacing [expr {$decades / ($count - 1)}]
     set sigma [expr {sqrt($flicker * log(10.0) * $spacing)}]
     set draws [gaussian $seed 0 $cell [expr {$count * [llength $times]}]]
-    set index 0
     for {set k 0} {$k < $count} {incr k} {
         set tau [expr {1.0 / (2.0 * $pi * $low * pow(10.0, $k * $spacing))}]
         set state ""
         set previous ""
         set i 0
+        set index $k
         foreach time $times {
             set draw [lindex $draws $index]
-            incr index
+            incr index $count
             if {$state eq ""} {
                 set state [expr {$sigma * $draw}]
             } else {

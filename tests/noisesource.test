@@ -182,6 +182,12 @@ test flicker-repeats {the 1/f current repeats under its seed and changes with it
         [expr {$first eq [noisesource::flicker 2 3 $times 1e-17 1e6 1e9]}]
 } {1 0}
 
+test flicker-prefix {the 1/f values at some times do not change when later times follow} {
+    set short [noisesource::flicker 1 0 {0 1e-11 2e-11} 1.767e-17 2.95e6 2.95e9]
+    set long [noisesource::flicker 1 0 {0 1e-11 2e-11 3e-11} 1.767e-17 2.95e6 2.95e9]
+    expr {[lrange $long 0 2] eq $short}
+} 1
+
 test flicker-variance {the 1/f current carries K ln(10) per decade} {
     set times {}
     for {set k 0} {$k < 4000} {incr k} { lappend times [expr {$k * 1e-6}] }
