@@ -617,22 +617,22 @@ The repeatable series are drawn in Tcl (bench/noisesource.tcl). Each white stret
 
 ### Static case
 
-The static bench (bench/static.tcl) checks the source sizing and the repeatable form on a circuit whose variance .noise gives exactly. It copies the extracted bit cell with the gates of each half's pulldown and upper device moved to the half's own node, so each half is an inverter tied to itself and sits at its trip point (0.554 V at tt) with R low. The half is sized by the same rules as the latch, from its own pole and its own .noise, and one current source into Q drives a transient of 0.5 us. The variance after the first 5 ns, weighted by time, is divided by the band's .noise variance. The bench runs the repeatable series, written as behavioural pwl(time, ...) sources of 1000 grid steps each, and trnoise of the same amplitude, both at the noise step and step cap of the noise bench at the corner (tau/3 and two thirds of that, where tau is the latch's regeneration time constant, 54 ps at tt).
+The static bench (bench/static.tcl) checks the source sizing and the repeatable form on a circuit whose variance .noise gives exactly. It copies the extracted bit cell with the gates of each half's pulldown and upper device moved to the half's own node, so each half is an inverter tied to itself and sits at its trip point (0.554 V at tt) with R low. The half is sized by the same rules as the latch, from its own pole and its own .noise, and one current source into Q drives a transient of 0.5 us. The variance after the first 5 ns, weighted by time, is divided by the band's .noise variance. The bench runs the repeatable series, written as behavioural pwl(time, ...) sources of 1000 grid steps each, and trnoise of the same amplitude, both at the noise step and step cap of the noise bench at the corner. These are set as ratios in bench/noisesource.tcl: the step is half the latch's regeneration time constant (54 ps at tt, so 27 ps), and the cap is two thirds of the step (18 ps).
 
-At tt the half has its pole at 5.42 GHz (tau 29 ps), 1.183 mV in the band, 1.27 pA/sqrt(Hz) white and K = 3.5e-17 A^2, so its pole is twice as fast as the latch's, and the interpolation loss at a given step is larger than in the noise bench. The project row noise_static holds the ratio of the repeatable form within 0.9 to 1.1 at tt. The trnoise ratio is printed under the stretch row noise_static_trnoise, because ngspice's trnoise draws change from run to run whatever rndseed is set.
+At tt the half has its pole at 5.42 GHz (tau 29 ps), 1.183 mV in the band, 1.27 pA/sqrt(Hz) white and K = 3.5e-17 A^2. Its pole is twice as fast as the latch's, so a step loses more to interpolation here than in the noise bench (a loss of 0.68 at 27 ps against 0.80 behind the latch). The project row noise_static holds the ratio of the repeatable form within 0.9 to 1.1 at tt. The trnoise ratio is printed under the stretch row noise_static_trnoise, because ngspice's trnoise draws change from run to run whatever rndseed is set.
 
 | Step | Step cap | Points of the series run | Series ratio, seeds 1, 2, 3 | trnoise ratio, three runs |
 |---|---|---|---|---|
-| 18 ps | 12 ps | 41,674 | 0.977, 0.975, 0.964 | 0.969, 0.968, 0.977 |
-| 18 ps | 18 ps | 27,786 | 0.915, 0.913, 0.902 | 1.003, 1.032, 0.994 |
-| 27 ps | 13.5 ps | 37,044 | 0.977, 0.971, 0.956 | 1.012, 1.027, 1.033 |
-| 27 ps | 18 ps | 27,785 | 0.969, 0.966, 0.949 | 0.953, 0.999, 0.976 |
-| 27 ps | 27 ps | 18,527 | 0.891, 0.888, 0.871 | 0.993, 0.967, 0.980 |
-| 36 ps | 24 ps | 20,841 | 0.964, 0.949, 0.953 | 0.945, 0.971, 0.947 |
+| 18 ps | 12 ps | 41,674 | 0.976, 0.978, 0.966 | 0.974, 0.969, 1.007 |
+| 18 ps | 18 ps | 27,786 | 0.914, 0.915, 0.904 | 0.986, 1.017, 0.999 |
+| 27 ps | 13.5 ps | 37,044 | 0.977, 0.969, 0.962 | 0.986, 0.989, 0.999 |
+| 27 ps | 18 ps (chosen) | 27,785 | 0.969, 0.963, 0.954 | 0.967, 0.959, 0.936 |
+| 27 ps | 27 ps | 18,527 | 0.891, 0.885, 0.877 | 1.012, 0.997, 0.979 |
+| 36 ps | 24 ps | 20,841 | 0.963, 0.949, 0.961 | 0.955, 0.977, 0.960 |
 
-Each row is `tclsh bench/static.tcl -corner tt -netlist extracted -dir FOLDER -step STEP -cap CAP` with the series seed set to 1, 2 and 3 (static::noise_seed) on the extraction of commit 52070d8. A cap equal to the step loses a further 9 to 12 percent, because ngspice samples the series only at its own time points and interpolates it a second time. A cap of two thirds of the step passes at every step tried, up to 1.23 times the half's tau, so the rule is set as a ratio (noisesource::cap_over_step). The bench takes 16 to 18 s, of which the series run is 7.4 s and the trnoise run 7.0 s.
+Each row is `tclsh bench/static.tcl -corner tt -netlist extracted -dir FOLDER -step STEP -cap CAP` with the series seed set to 1, 2 and 3 (static::noise_seed), on the extraction of commit 52070d8 and with the 1/f draws of commit 175458b. A cap equal to the step loses a further 9 to 12 percent, because ngspice samples the series only at its own time points and so interpolates it a second time. A cap of two thirds of the step passes at every step tried, up to 1.23 times the half's tau. The bench takes 13 to 18 s, of which the series and trnoise runs take 6 to 8 s each.
 
-A first trial before the bench ran 2 us transients with scratch scripts on the same circuit. trnoise at an 18 ps cap gave 1.006 (490,444 points, 110 s), and the behavioural form gave 0.905 at an 18 ps cap, 0.968 at 12 ps and 0.972 at 9 ps. Both agree with the bench.
+A first trial before the bench ran 2 us transients with scratch scripts on the same circuit at an 18 ps step. trnoise at an 18 ps cap gave 1.006 (490,444 points, 110 s), and the behavioural form gave 0.905 at an 18 ps cap, 0.968 at 12 ps and 0.972 at 9 ps, in line with the bench.
 
 ### Decision in current terms
 
@@ -684,7 +684,7 @@ After the sign-off, `make test` runs bench/ones.tcl and tests/check/responses.py
 
 ## Budget
 
-CI must end within 60 minutes on 2 cores, and signoff runs the samples of a bench side by side, one a core, so CI is held to 100 CPU minutes. The plan's table was built on about 9 ms a time point, measured on the array with ideal drivers. The cost a point of the extracted array with its periphery was measured again by `tclsh bench/study/point_cost.tcl -dir FOLDER` (one sample, seed 1, one thread, two passes on the 8-core machine while other runs shared it). The transient time is taken over the accepted points, and the operating point at t = 0 (1.0 to 1.4 s) and the load of the netlist and models (2.1 to 2.9 s) are paid once a run.
+CI must end within 60 minutes on 2 cores, and signoff runs the samples of a bench side by side, one a core, so CI is held to 90 CPU minutes, and 100 CPU minutes is the hard line. The plan's table was built on about 9 ms a time point, measured on the array with ideal drivers. The cost a point of the extracted array with its periphery was measured again by `tclsh bench/study/point_cost.tcl -dir FOLDER` (one sample, seed 1, one thread, two passes on the 8-core machine while other runs shared it). The transient time is taken over the accepted points, and the operating point at t = 0 (1.0 to 1.4 s) and the load of the netlist and models (2.1 to 2.9 s) are paid once a run.
 
 | Corner | Sources | Step cap | Window | Points | ms a point |
 |---|---|---|---|---|---|
@@ -710,14 +710,41 @@ The table below is rebuilt from these costs. Measured lines come from the whole 
 | Faults | pmos_strip_lowered 1.1, nor_pulldown_doubled 5.4, storage_stub 5.4, storage_bitline_short 3.4, builds | | 15.5 | 13 |
 | Own tests and readers | tests/all.tcl (with the array balance of tests/bias_sim.test), bench/ones.tcl, tests/check/responses.py | | about 4 | 6 |
 | Measured so far | | | 63.5 | |
-| noise (step 4, estimate) | 40 samples at tt | about 106 s | about 71 | 30 |
+| static | nominal models at tt, one run | 13 to 18 s | 0.3 | |
+| noise (measured projection of the chosen form, subsection Noisy evaluations) | 40 samples at tt | 76 to 78 s | 50.6 to 52.0 | 20 |
 | trim (step 5, the plan's estimate, not measured again) | 40 samples at tt | 37 s | 25 | 25 |
 | Views (step 6, the plan's estimate) | characterisation at 3 corners, Icarus | | about 3 | |
-| Total | | | about 163 | 99 |
+| Total | | | about 143 | 99 |
 
 The eval and pair lines are over the plan, because the plan costed an evaluation at 3 s and the measured one takes 7 to 16 s at 10 ps (about 23 ms a point, 180 to 480 points, and 3 to 4 s of load and operating point a run). Two cuts of simulated time were tried and not taken. The pair bench started from the operating point with RST high, without stored data and without the 0.9 ns reset, and ngspice stopped with "Too many iterations without convergence" 0.74 ns into the run at tt (sample 1). A 50 ps cap at ss_cold read the residual and the cycle wrongly (section Step cap). The measured lines still fit the budget (the whole CI of commit a4e086c took 49.7 CPU minutes and 27.3 minutes on 2 cores, section Run times), but with the noise bench at its estimated cost CI would take about 160 CPU minutes. The noise bench of step 4 must therefore be designed around its own cost (fewer breakpoints than one a grid interval, or evaluations that share one loaded circuit), before it lands, and the table must be rebuilt again from its measured time. Note that the failed release from RST high is also the start that the plan gives the noisy evaluations.
 
 The balance bench releases every evaluation from RST high and met the same message at ss_cold. There it was printed with the pause of the `stop when` condition, not by a failed analysis: the same deck without the stop ran to 12 ns with no message and the same decisions (section Array balance). ngspice prints the last message of its step control with a pause, and that can be a convergence failure that a smaller step had already cured. Whether the pair bench's stop at 0.74 ns was such a pause was not checked, and its release from RST high was not run again.
+
+### Noisy evaluations
+
+The cost of the noise bench's form was measured before the bench is built, by `tclsh bench/study/noise_cost.tcl -dir FOLDER` with the options of each row (results and every command in bench/study/noise_cost.txt). The run holds the extracted puf_array8x8 with mismatch at tt (sample seed 1, noise seed 1) and 40 evaluations in one transient on one ngspice thread. RST is pulsed once an evaluation, and each cell carries one behavioural current between Q and QB, sized from the latch bench's source at tt. The series of an evaluation is non-zero from two noise steps before RST falls to the end of its window, which is 6 tau (324 ps) from the RST fall at the pin. The next RST rise waits until the series is back at zero, so every reset runs noise-free.
+
+The reset width follows the 50 uV rule from the state that a resolved window leaves, read on a held reset after two evaluations. The largest split is 49.5 uV at 0.44 ns and 45.2 uV at 0.45 ns, so the rule allows 0.45 ns. Over 40 evaluations without sources the residual is 32.7 uV at most after a window at 0.47 ns, and 45.0 uV at 0.45 ns.
+
+| Form | Step | Cap | Reset | Solver | Points | Transient | ngspice total | CPU, 40 samples |
+|---|---|---|---|---|---|---|---|---|
+| One source a cell | 18 ps | 12 ps | 0.47 ns | sparse | 3295 | 96.2 to 101.3 s | 100.1 to 105.6 s | 73.6 to 78.1 min |
+| One source a cell and evaluation | 18 ps | 12 ps | 0.47 ns | sparse | 3295 | 103.7 s | 107.7 s | 78.8 min |
+| One source a cell | 18 ps | 12 ps | 0.47 ns | KLU | 3295 | 85.3 s | 88.6 s | 65.1 min |
+| One source a cell | 18 ps | 12 ps | 0.45 ns | KLU | 3215 | 91.2 s | 94.8 s | 69.9 min |
+| One source a cell | 27 ps | 18 ps | 0.47 ns | sparse | 2453 | 73.2 s | 77.6 s | 53.1 min |
+| One source a cell | 27 ps | 18 ps | 0.47 ns | KLU | 2453 | 69.2 s | 72.5 s | 49.8 min |
+| One source a cell | 27 ps | 18 ps | 0.45 ns | KLU | 2413 | 70.3 to 72.1 s | 73.6 to 75.5 s | 50.6 to 52.0 min |
+
+The load of the netlist and models takes 2.7 to 3.3 s and the operating point 0.6 to 1.3 s a run. The CPU of a sample adds the Tcl that draws the series (1.6 to 3.1 s, two thirds of it for the 1/f part), the reading of the waveforms (0.3 to 0.5 s) and the repeated evaluations. Sample 1 repeats one evaluation at the 18 ps step and none at 27 ps, and a repeat is costed at 5.7 to 7.7 s, as a run of its own with one evaluation of twice the window. No repeat was simulated. The machine was shared with a sign-off run throughout (load average 0.6 to 3.1), so the seconds vary by about 10 percent between passes, while the points and decisions do not.
+
+The two source forms gave the same 2560 decisions, and one source a cell is 2 to 7 percent cheaper. KLU gave the same decisions as the sparse solver at tt, ss_cold and ff_hot (each at its own tau) and halves the factor and solve time, but device evaluation takes 85 percent of the transient, so it saves about 5 s a sample. The cap decides the points. At a 12 ps cap each evaluation takes about 29 points in the window, 43 in the reset and 11 at the four breakpoints of the RST pulse. A 50 ps cap halves the points of a run without sources, but it reads the residual as 645 and 1017 uV, so it is no cut.
+
+The noise bench therefore takes one source a cell, a step of half the latch's tau and a cap of two thirds of the step, a 0.47 ns reset (20 ps of margin over the rule), and KLU. The static case passes at that step and cap (subsection Static case). Even so, the projected line is 50.6 to 52.0 CPU minutes, 2.5 times the 20 CPU minutes of the line. The windows alone take about 20 points an evaluation at 18 ps, or about 23 s of the 30 s that the line allows a sample, before any reset is simulated. The line cannot be met with this form by any cut that carries no information, so the noise bench of the next step must win the difference elsewhere (the pair bench's start from R high would save about 7 CPU minutes) or change the form, and this projection is the figure that it starts from.
+
+The same runs measured two facts that bear on the window. The R lines of the columns rise 137 ps and fall 58 ps after the RST pin at tt, 103 ps and 43 ps at ff_hot. The reset therefore does nothing for its first 150 ps, and the cells regenerate for only 266 ps (4.9 tau) of the 324 ps window. Without sources, 7 pairs of sample 1 end every window under 0.1 V (the least at 7.4 mV), and with sources 7.6 pairs an evaluation do. The floor of the repeat rule, 20 sigma_meta exp(-x), takes x from the pin, which makes it three times lower at tt than x taken from the fall of R. At ff_hot a window of 6 tau (162 ps) leaves 950 of 2560 decisions under 0.1 V. The noise bench must count its window from the fall of R.
+
+The runs above drew the 1/f part with the component-major layout of commit 47a485e, in which the values at early times changed when the run grew longer. This was found by the cost runs and fixed in commit 175458b (tests flicker-prefix in tests/noisesource.test and series-prefix in tests/noise_cost.test). The fix changes the 1/f values, not their statistics or the point counts, and the runs were not made again.
 
 ## Run times
 
@@ -733,7 +760,7 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | `make check-layout` (puf_pair 0.4 s, puf_array8x8 8.0 s) | 8.4 s | 8.2 s |
 | cell bench, one corner | 4.5 s | 4.8 s |
 | latch bench, one corner | 1.9 s | 2.3 s |
-| static bench at tt (series run 7.4 s, trnoise run 7.0 s) | 16 to 18 s | 16 to 18 s |
+| static bench at tt (series and trnoise runs 6 to 8 s each) | 13 to 18 s | 13 to 18 s |
 | bias bench, one corner | 21 to 24 s | 21 to 24 s |
 | latch bench, 40 samples on 4 cores | 10 s | 33 s |
 | sram bench, one corner (transient 21.9 to 25.0 s, read current 2.9 to 3.6 s) | 25 to 29 s | 25 to 29 s |
@@ -761,5 +788,6 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit f017b9c beside a read-only copy of shared/, empty HOME (sign-off rows 1415 s, faults 579 s) | 36.7 min | 66.2 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit f84b45a beside a read-only copy of shared/, empty HOME (sign-off rows 1646 s, faults 701 s) | 41.9 min | 77.0 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 933d3ce beside a read-only copy of shared/, empty HOME (faults 860 s, tests/model.test 43 s) | 47.0 min | 84.1 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit 73f7095 beside a read-only copy of shared/, empty HOME (sign-off rows 1577 s with the static bench, faults 614 s, tests 244 s) | 41.0 min | 73.5 min |
 
-The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The CI run of commit a4e086c, with those logs committed, exited 0 with 566 tests passed, all six faults caught and SIGNOFF OPEN. The CI runs of commits f017b9c and f84b45a, with the balance bench and the edge repair, exited 0 with 635 tests passed, all six faults caught and SIGNOFF OPEN. They made the same simulations, and f84b45a changed only the printing of the ones tables and the counting of the structural check, yet they took 66.2 and 77.0 CPU minutes. The cause of that spread was not found, as for the earlier runs. The budget of CI against these times is in the section Budget.
+The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The CI run of commit a4e086c, with those logs committed, exited 0 with 566 tests passed, all six faults caught and SIGNOFF OPEN. The CI runs of commits f017b9c and f84b45a, with the balance bench and the edge repair, exited 0 with 635 tests passed, all six faults caught and SIGNOFF OPEN. They made the same simulations, and f84b45a changed only the printing of the ones tables and the counting of the structural check, yet they took 66.2 and 77.0 CPU minutes. The cause of that spread was not found, as for the earlier runs. The CI runs of commits 933d3ce and 73f7095 exited 0 with 751 and 768 tests passed, all six faults caught and SIGNOFF OPEN, and 73f7095 added the static bench, yet it took 10.6 CPU minutes less, most of it in the faults (614 s against 860 s). The budget of CI against these times is in the section Budget.
