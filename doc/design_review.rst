@@ -818,7 +818,20 @@ after the table.
      - A window of about 6 tau, and an evaluation with a pair that misses
        the rule is run again alone from the same state and series with a
        window twice as long. The bench exits only when that also misses.
-     - Open, step 4 (the noise bench)
+       The cost run of 40 noisy evaluations at tt (sample 1) read the
+       rule at a window of 6 tau from the RST pin: 7.6 pairs an evaluation
+       ended under 0.1 V, and one evaluation of 40 missed the floor at an
+       18 ps step, none at 27 ps. The same run found that R falls 58 ps
+       after the pin, so the cells regenerate for only 4.9 tau of that
+       window, and the noise bench must count its window from the fall
+       of R.
+     - Open. The cost run is ``tclsh bench/study/noise_cost.tcl -dir
+       FOLDER`` with the options of bench/study/noise_cost.txt (section
+       Window), and its reader is tested in tests/noise_cost.test. The
+       noise bench of the next step covers the fix with its decision
+       reader's tests (an evaluation that misses once and passes on the
+       repeat, and one that misses twice) and its count of repeats in
+       the whole ``signoff run signoff/puf8x8.toml``
    * - E2. The budget's lines summed to 103.7 CPU minutes, and a dummy
        column of live cells or a mismatch balance run in CI would add about
        15 CPU minutes each.
@@ -827,8 +840,17 @@ after the table.
        and the mismatch balance run is a study outside CI. The edge repair
        is drawn in Metal2 only (936 extracted devices before and after),
        and the balance bench costs about 2 CPU minutes a run of CI.
-     - Open, step 4 (the noise bench's cost and the CI total). The
-       balance line in doc/design.md, section Budget
+       The cost run of the noise bench's form projects 49.8 to 52.0 CPU
+       minutes for its 40 samples with every cut that carries no
+       information (one source a cell, a 27 ps step, an 18 ps cap, a
+       reset of 0.45 to 0.47 ns and KLU), 2.5 times the line.
+     - Open. The cost run is ``tclsh bench/study/noise_cost.tcl -dir
+       FOLDER`` with the options of bench/study/noise_cost.txt, recorded
+       in doc/design.md (section Budget, subsection Noisy evaluations),
+       and the CI of commit 73f7095 took 73.5 CPU minutes without the
+       noise bench. The measured noise line and the CI total on 2 cores
+       of the next step cover it. The balance line is in doc/design.md,
+       section Budget
    * - E3. A floating source between Q and QB reads about half the current
        into Q that decision_bias and the 0.90 uA spread use, so an edge cell
        at 38 nA at Q would read 19 nA and pass array_bias. The edge data also
