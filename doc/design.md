@@ -740,7 +740,7 @@ The load of the netlist and models takes 2.7 to 3.3 s and the operating point 0.
 
 The two source forms gave the same 2560 decisions, and one source a cell is 2 to 7 percent cheaper. KLU gave the same decisions as the sparse solver at tt, ss_cold and ff_hot (each at its own tau) and halves the factor and solve time, but device evaluation takes 85 percent of the transient, so it saves about 5 s a sample. The cap decides the points. At a 12 ps cap each evaluation takes about 29 points in the window, 43 in the reset and 11 at the four breakpoints of the RST pulse. A 50 ps cap halves the points of a run without sources, but it reads the residual as 645 and 1017 uV, so it is no cut.
 
-The noise bench therefore takes one source a cell, a step of half the latch's tau and a cap of two thirds of the step, a 0.47 ns reset (20 ps of margin over the rule), and KLU. The static case passes at that step and cap (subsection Static case). Even so, the projected line is 49.8 CPU minutes at that reset and 50.6 to 52.0 at 0.45 ns, 2.5 times the 20 CPU minutes of the line. The windows alone take about 20 points an evaluation at 18 ps, or about 23 s of the 30 s that the line allows a sample, before any reset is simulated. The line cannot be met with this form by any cut that carries no information, so the noise bench of the next step must win the difference elsewhere (the pair bench's start from R high would save about 7 CPU minutes) or change the form, and this projection is the figure that it starts from.
+The noise bench therefore takes one source a cell, a step of half the latch's tau and a cap of two thirds of the step, a 0.47 ns reset (20 ps of margin over the rule), and KLU. The static case passes at that step and cap (subsection Static case). Even so, the projected line is 49.8 CPU minutes at that reset and 50.6 to 52.0 at 0.45 ns, 2.5 times the 20 CPU minutes of the line. The windows alone take about 20 points an evaluation at 18 ps, or about 23 s of the 30 s that the line allows a sample, before any reset is simulated. No cut that carries no information brings this form within the line, so the noise bench of the next step must change its form, and this projection is the figure that it starts from. One form that was not measured is the balance bench's, one loaded ngspice session that releases every evaluation from the operating point with RST high. It leaves out the reset's points, but every release pays an operating point of its own (0.6 to 1.3 s here).
 
 The same runs measured two facts that bear on the window. The R lines of the columns rise 137 ps and fall 58 ps after the RST pin at tt, 103 ps and 43 ps at ff_hot. The reset therefore does nothing for its first 150 ps, and the cells regenerate for only 266 ps (4.9 tau) of the 324 ps window. Without sources, 7 pairs of sample 1 end every window under 0.1 V (the least at 7.4 mV), and with sources 7.6 pairs an evaluation do. The floor of the repeat rule, 20 sigma_meta exp(-x), takes x from the pin, which makes it three times lower at tt than x taken from the fall of R. At ff_hot a window of 6 tau (162 ps) leaves 950 of 2560 decisions under 0.1 V. The noise bench must count its window from the fall of R.
 
