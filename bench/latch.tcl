@@ -57,13 +57,14 @@ proc latch::points {text devices} {
     return $points
 }
 
-proc latch::testbench {run} {
+# Cell with R, WL low and both bit lines at VDD, of the bit cell or of a copy of it
+proc latch::testbench {run {cell puf_bitcell}} {
     return "VDD vdd 0 {vdd}
 VR r 0 0
 VWL wl 0 0
 VBL bl 0 {vdd}
 VBLB blb 0 {vdd}
-XDUT q qb r wl bl blb vdd 0 puf_bitcell"
+XDUT q qb r wl bl blb vdd 0 $cell"
 }
 
 # Sweep a floating source between Q and QB through the metastable point

@@ -101,21 +101,12 @@ proc static::variance {rows column from} {
     return [list $mean [expr {max($squares / $span - $mean * $mean, 0.0)}] $span]
 }
 
-proc static::testbench {} {
-    return "VDD vdd 0 {vdd}
-VR r 0 0
-VWL wl 0 0
-VBL bl 0 {vdd}
-VBLB blb 0 {vdd}
-XDUT q qb r wl bl blb vdd 0 puf_half"
-}
-
 # Transfer of a current into Q and the .noise spectrum of v(q) at the trip point
 proc static::spectra {run} {
     set transfer [file join [dict get $run dir] transfer.txt]
     set spectrum [file join [dict get $run dir] spectrum.txt]
     file delete $transfer $spectrum
-    set deck [spice::deck $run noise "latch half at its trip point" "[testbench]
+    set deck [spice::deck $run noise "latch half at its trip point" "[latch::testbench $run puf_half]
 IAC 0 q dc 0 ac 1
 VNREF nref 0 dc 0 ac 1
 RNREF nref 0 1k" "op
@@ -169,7 +160,7 @@ proc static::transient {run name sources step cap} {
     variable noise_seed
     set data [file join [dict get $run dir] $name.txt]
     file delete $data
-    set deck [spice::deck $run $name "latch half with $name noise" "[testbench]
+    set deck [spice::deck $run $name "latch half with $name noise" "[latch::testbench $run puf_half]
 [join $sources \n]" "set rndseed=$noise_seed
 tran $step $length 0 $cap
 wrdata $data v(q)

@@ -158,7 +158,7 @@ test series-joins {segments add up to one linear series across their joins} {
 puts "static: options"
 
 test options-split {the step and cap are taken and the rest is handed on} {
-    static::options {-corner tt -step 27e-12 -dir /tmp/x -cap 18e-12}
-} {{step 27e-12 cap 18e-12} {-corner tt -dir /tmp/x}}
+    static::options {-corner tt -step 27e-12 -dir run/static -cap 18e-12}
+} {{step 27e-12 cap 18e-12} {-corner tt -dir run/static}}
 
 cleanupTests

@@ -23,18 +23,12 @@ namespace eval noise_cost {
     # First RST rise of the run
     variable start 50e-12
 
-    variable ngspice_labels {
-        points     {Accepted timepoints}
-        rejected   {Rejected timepoints}
-        iterations {Transient iterations}
-        analysis   {Total analysis time (seconds)}
-        tran       {Transient analysis time}
-        total      {Total elapsed time (seconds)}
-        fill       {Circuit fill-in non-zeroes}
+    # Figures read from the rusage block: the point cost study's and the split of the step time
+    variable ngspice_labels [dict merge $point_cost::transient_labels {
         device     {Transient load time}
         factor     {Transient factor time}
         solve      {Transient solve time}
-    }
+    }]
 }
 
 proc noise_cost::time_text {value} {
@@ -99,7 +93,7 @@ proc noise_cost::series {evaluations seed step tau} {
     set series [dict create]
     set cell 0
     foreach position [balance::cells] {
-        set drift [noisesource::flicker $seed $cell $times $flicker [expr {$pole / 1000}] $pole]
+        set drift [noisesource::flicker $seed $cell $times $flicker [expr {$pole * $noisesource::band_low}] $pole]
         set offset 0
         set index 0
         foreach evaluation $evaluations {
