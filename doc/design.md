@@ -791,5 +791,6 @@ Every time below was measured on this machine (8 cores) unless it names 2 cores.
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 73f7095 beside a read-only copy of shared/, empty HOME (sign-off rows 1577 s with the static bench, faults 614 s, tests 244 s) | 41.0 min | 73.5 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit 147a77b beside a read-only copy of shared/, empty HOME, no other run on the machine (sign-off rows 878 s, faults 387 s, tests/bias_sim.test 53 s) | 22.8 min | 40.9 min |
 | `bash .ci/run` on 2 cores (taskset), fresh clone of commit bbde3d3 beside a read-only copy of shared/, empty HOME, no other run on the machine (sign-off rows 748 s, faults 340 s, tests 91 s) | 19.8 min | 35.4 min |
+| `bash .ci/run` on 2 cores (taskset), fresh clone of commit 6193bd8 beside a read-only copy of shared/, empty HOME, no other run on the machine, after a restart of the machine (sign-off rows 1071 s, faults 489 s, tests 169 s) | 29.2 min | 52.0 min |
 
-The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The CI run of commit a4e086c, with those logs committed, exited 0 with 566 tests passed, all six faults caught and SIGNOFF OPEN. The CI runs of commits f017b9c and f84b45a, with the balance bench and the edge repair, exited 0 with 635 tests passed, all six faults caught and SIGNOFF OPEN. They made the same simulations, and f84b45a changed only the printing of the ones tables and the counting of the structural check, yet they took 66.2 and 77.0 CPU minutes. The cause of that spread was not found, as for the earlier runs. The CI runs of commits 933d3ce and 73f7095 exited 0 with 751 and 768 tests passed, all six faults caught and SIGNOFF OPEN, and 73f7095 added the static bench, yet it took 10.6 CPU minutes less, most of it in the faults (614 s against 860 s). The CI run of commit 147a77b exited 0 with 787 tests passed, all six faults caught and SIGNOFF OPEN, with noise_static met (variance ratio 0.9694, trnoise ratio 0.978). It ran the same benches as 73f7095 apart from the static bench's step and cap, yet took 40.9 CPU minutes against 73.5. It was the only run on the machine (load average 0.00 just after it), while every earlier CI run on this page shared the 8 cores with other sign-off runs or studies, which is the likely cause of the spread; no run was made to show it. The CI run of commit bbde3d3, which changed only this page, exited 0 with 787 tests passed, all six faults caught and SIGNOFF OPEN, again alone on the machine, in 35.4 CPU minutes (0.8 more of system time). The budget of CI against these times is in the section Budget, which keeps the higher figures of the shared runs.
+The CI run of commit efdfe00 ran every step, and it failed in tests/ones.test and tests/check/responses.py only, because the generated logs of their cases had not been committed (the log pattern of .gitignore hid them). The CI run of commit a4e086c, with those logs committed, exited 0 with 566 tests passed, all six faults caught and SIGNOFF OPEN. The CI runs of commits f017b9c and f84b45a, with the balance bench and the edge repair, exited 0 with 635 tests passed, all six faults caught and SIGNOFF OPEN. They made the same simulations, and f84b45a changed only the printing of the ones tables and the counting of the structural check, yet they took 66.2 and 77.0 CPU minutes. The cause of that spread was not found, as for the earlier runs. The CI runs of commits 933d3ce and 73f7095 exited 0 with 751 and 768 tests passed, all six faults caught and SIGNOFF OPEN, and 73f7095 added the static bench, yet it took 10.6 CPU minutes less, most of it in the faults (614 s against 860 s). The CI run of commit 147a77b exited 0 with 787 tests passed, all six faults caught and SIGNOFF OPEN, with noise_static met (variance ratio 0.9694, trnoise ratio 0.978). It ran the same benches as 73f7095 apart from the static bench's step and cap, yet took 40.9 CPU minutes against 73.5. It was the only run on the machine (load average 0.00 just after it), while every earlier CI run on this page shared the 8 cores with other sign-off runs or studies. The CI run of commit bbde3d3, which changed only this page, exited 0 with 787 tests passed, all six faults caught and SIGNOFF OPEN, again alone on the machine, in 35.4 CPU minutes (0.8 more of system time). The CI run of commit 6193bd8, whose benches differ from bbde3d3 only in how the static bench builds its testbench, was also alone on the machine, after the machine had been restarted. It exited 0 with 787 tests passed, all six faults caught and SIGNOFF OPEN, in 52.0 CPU minutes (1.1 more of system time), and every part grew alike: the sign-off rows by 1.43 times, the faults by 1.44 and the tests by 1.85. Sharing the machine therefore does not explain the whole spread, and the host's own speed varies between restarts; the cause was not found. The budget of CI against these times is in the section Budget, which keeps the higher figures of the shared runs.
