@@ -246,7 +246,7 @@ The array is used as ordinary SRAM through its own pins. RST is held low. Every 
 | wordline | SEL[r] high |
 | off | SEL[r] low. WE falls at the end of the cycle |
 
-A read is sampled a sense delay after SEL[r] passes vdd/2. A bit reads 1 when v(BL[c]) - v(BLB[c]) is at least 0.1 vdd at that moment, and 0 when v(BLB[c]) - v(BL[c]) is. The testbench samples the bitlines itself, because the sense path is a later release. Every edge of the testbench takes 30 ps, and every phase is counted between the vdd/2 points of its edges.
+A read is sampled a sense delay after SEL[r] passes vdd/2. A bit reads 1 when v(BL[c]) - v(BLB[c]) is at least 0.1 vdd at that moment, and 0 when v(BLB[c]) - v(BL[c]) is. The testbench samples the bitlines itself, because the sense path is a later release. Every edge of the testbench takes 30 ps, and every phase is counted between the vdd/2 points of its edges. The phases hold only for a strong drive on PRE_N, which drives the precharge and equaliser gates of all eight column cells directly. With the kit's sg13g2_buf_4 on PRE_N, WE and RST they hold at every corner, and with sg13g2_buf_1 on PRE_N the cycle fails at tt.
 
 ### Cycle at each corner
 
