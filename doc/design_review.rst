@@ -697,12 +697,12 @@ with the cell without pull-up and 2 with the slow precharge.
      - Low
      - pattern::phases derives every phase from the event table.
      - phases-rule in tests/sram.test
-   * - S7. Found later. With sg13g2_buf_1 on PRE_N the
-       cycle at tt read 44 of 64 bits wrong.
+   * - S7. After the round, a 16-cycle pattern on the extracted array,
+       driven by kit cells, read 44 of 64 bits wrong at tt with
+       sg13g2_buf_1 on PRE_N.
      - Medium
-     - doc/design.md, section SRAM mode, names the drive that the phases
-       need.
-     - No test, because the change is to the documents
+     - doc/design.md, section SRAM mode, names the needed drive.
+     - No test, documents only
 
 The review also noted that the write of cycle 16 is never read back after
 a write to another row. With exactly 16 write cycles and every row read
